@@ -1,0 +1,78 @@
+bias start-up on supply ramps of 1 us and 100 us
+
+* Each output feeds, through an ammeter, a diode-connected PMOS with about the
+* gate area of an op-amp's bias mirrors beside it.
+.subckt consumer vdd pin
+vmeter load pin 0
+xdiode load load vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xgates vdd load vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=72 nf=18 ad=10.44 as=11.6 pd=75.22 ps=83.58 mult=1 m=1
+.ends
+
+.param t0=1u
+
+* RAMP OF 1 US
+vsup_fast sup_fast 0 pwl(0 0 {t0} 0 {t0+1u} {vdd})
+rsup_fast sup_fast vdd_fast 2
+xbias_fast vdd_fast 0 amp_fast buf_fast pre_fast bias
+xamp_fast vdd_fast amp_fast consumer
+xbuf_fast vdd_fast buf_fast consumer
+xpre_fast vdd_fast pre_fast consumer
+
+* RAMP OF 100 US
+vsup_slow sup_slow 0 pwl(0 0 {t0} 0 {t0+100u} {vdd})
+rsup_slow sup_slow vdd_slow 2
+xbias_slow vdd_slow 0 amp_slow buf_slow pre_slow bias
+xamp_slow vdd_slow amp_slow consumer
+xbuf_slow vdd_slow buf_slow consumer
+xpre_slow vdd_slow pre_slow consumer
+
+.control
+save i(vsup_fast) i(v.xamp_fast.vmeter) i(v.xbuf_fast.vmeter) i(v.xpre_fast.vmeter)
++ i(v.xamp_slow.vmeter) i(v.xbuf_slow.vmeter) i(v.xpre_slow.vmeter)
+tran 10n 125u 0 20n
+linearize
+let samples = length(time)
+let last = samples - 1
+let bad = 0
+
+* Settling: the last sample outside the band of 5% around each final current.
+let tramp_fast = 2e-6
+let tramp_slow = 101e-6
+let report_fast = 1
+let report_slow = 0
+foreach ramp fast slow
+  let tramp = tramp_{$ramp}
+  let report = report_{$ramp}
+  let settle = 0
+  foreach out amp buf pre
+    let iout = i(v.x{$out}_{$ramp}.vmeter)
+    let ifinal = iout[last]
+    let outside = (iout lt 0.95*ifinal) + (iout gt 1.05*ifinal)
+    let tout = vecmax(time*outside)
+    if tout > settle
+      let settle = tout
+    end
+    if ifinal < 1e-6
+      let bad = 1
+    end
+    if report > 0
+      let ifinal_ua = ifinal*1e6
+      echo "ib_ua = $&ifinal_ua"
+    end
+  end
+  let start = (settle - tramp)*1e6
+  echo "last sample outside the band at $&settle s, ramp ends at $&tramp s"
+  if start < 0
+    let start = 0
+  end
+  if bad > 0
+    echo "start_us = failed"
+  else
+    echo "start_us = $&start"
+  end
+end
+
+let isupply_ua = -mean(i(vsup_fast)[samples-250,last])*1e6
+echo "bias cell supply current with its outputs: $&isupply_ua uA"
+.endc
+.end

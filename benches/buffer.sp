@@ -1,0 +1,101 @@
+dummy-node buffer loop gain
+
+* The buffer holds DUM at VCM. A Middlebrook probe (vprobe and iprobe, both zero
+* at DC) sits between the output and the inverting input.
+.subckt buffer_core vdd vss vcm dum
+xbias vdd vss ib_amp ib_buf ib_pre bias
+xload_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xbuf vcm inn dum ib_buf vdd vss opamp
+* estimated DUM bus capacitance
+cbus dum vss 2p
+vprobe inn dum 0 ac 0
+iprobe 0 inn 0 ac 0
+.ends
+
+* SOURCES
+vsupply supply 0 {vdd}
+rsupply supply vdd 2
+
+* CODE 0
+* All 1084 LSB go to DUM: 17 strips of 64 LSB, about 1.84 kOhm to VREF.
+vref_z vref_z_src 0 {vref}
+rref_z vref_z_src vref_z 20
+cref_z vref_z 0 100p
+vcm_z vcm_z_src 0 {vcm}
+rcm_z vcm_z_src vcm_z 1k
+xz vdd 0 vcm_z dum_z buffer_core
+xa1 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa2 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa3 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa4 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa5 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa6 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa7 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa8 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa9 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa10 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa11 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa12 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa13 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa14 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa15 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa16 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xa17 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+
+* FULL SCALE
+* 61 LSB are left on DUM, about 33 kOhm to VREF.
+vref_f vref_f_src 0 {vref}
+rref_f vref_f_src vref_f 20
+cref_f vref_f 0 100p
+vcm_f vcm_f_src 0 {vcm}
+rcm_f vcm_f_src vcm_f 1k
+xf vdd 0 vcm_f dum_f buffer_core
+xb1 dum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=32.0 mult=1 m=1
+
+.control
+save v(dum_z) v(dum_f) v(xz.inn) v(xf.inn) i(v.xz.vprobe) i(v.xf.vprobe)
+op
+echo "dum at code 0 and full scale: $&v(dum_z) $&v(dum_f) V"
+
+* voltage injection, then current injection
+alter @v.xz.vprobe[acmag]=1
+alter @v.xf.vprobe[acmag]=1
+ac dec 40 1 1e9
+alter @v.xz.vprobe[acmag]=0
+alter @v.xf.vprobe[acmag]=0
+alter @i.xz.iprobe[acmag]=1
+alter @i.xf.iprobe[acmag]=1
+ac dec 40 1 1e9
+* phase margin at the first and the last crossing of 0 dB, worse of the two
+foreach state z f
+  let tv = -ac1.v(dum_{$state})/ac1.v(x{$state}.inn)
+  let ti = i(v.x{$state}.vprobe)/(1 - i(v.x{$state}.vprobe))
+  let loop_gain = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  let logf = log10(real(frequency))
+  let points = length(loop_db)
+  let index = vector(points)
+  let above = loop_db gt 0
+  let k_first = vecmin(index + 1e9*above)
+  let k_last = vecmax(index*above) + 1
+  if loop_db[0] > 0 and k_first < points and k_last < points
+    let share = loop_db[k_first-1]/(loop_db[k_first-1] - loop_db[k_first])
+    let phase_first = loop_phase[k_first-1] + share*(loop_phase[k_first] - loop_phase[k_first-1])
+    let ugf_first = 10^(logf[k_first-1] + share*(logf[k_first] - logf[k_first-1]))
+    let share = loop_db[k_last-1]/(loop_db[k_last-1] - loop_db[k_last])
+    let phase_last = loop_phase[k_last-1] + share*(loop_phase[k_last] - loop_phase[k_last-1])
+    let ugf_last = 10^(logf[k_last-1] + share*(logf[k_last] - logf[k_last-1]))
+    let pm = 180 + phase_first
+    if 180 + phase_last < pm
+      let pm = 180 + phase_last
+    end
+    echo "pm_deg = $&pm"
+    echo "loop crossover from $&ugf_first to $&ugf_last Hz"
+  else
+    echo "pm_deg = failed"
+  end
+end
+.endc
+.end

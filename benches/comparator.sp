@@ -1,0 +1,139 @@
+comparator: sampler, preamp and latch resolving 0.05 LSB steps around the held sample
+
+.option sparse gmin=1e-15
+* gmin is lowered because its default leaks the 10 pF hold node by several pA.
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+vdda vdda 0 {vdd}
+vss vss 0 0
+
+* VOUT, the held code at 0.631 V, then steps in LSB (0.489 mV): +-0.05, +-0.1, +-1, +1.6 then -0.05,
+* and +4 then -0.4. A five-step search whose first trim step is 1.6 LSB can move VOUT from +1.55
+* to -0.05 LSB between two decisions, so +1.6 then -0.05 is the hardest recovery tested.
+vsrc vsrc 0 pwl(
++ 0 0.631
++ 2202n 0.6310000 2203n 0.6310244
++ 2502n 0.6310244 2503n 0.6309756
++ 2802n 0.6309756 2803n 0.6310489
++ 3102n 0.6310489 3103n 0.6309511
++ 3402n 0.6309511 3403n 0.6314890
++ 3702n 0.6314890 3703n 0.6305110
++ 4002n 0.6305110 4003n 0.6317824
++ 4302n 0.6317824 4303n 0.6309756
++ 4602n 0.6309756 4603n 0.6310244
++ 4902n 0.6310244 4903n 0.6302176
++ 5202n 0.6302176 5203n 0.6310244
++ 5502n 0.6310244 5503n 0.6309756
++ 5802n 0.6309756 5803n 0.6329560
++ 6102n 0.6329560 6103n 0.6308044
++ 6402n 0.6308044 6403n 0.6310978
++ 6702n 0.6310978 6703n 0.6309756
++ 7002n 0.6309756 7003n 0.631)
+rsrc vsrc vout 1k
+cvout vout 0 5p
+
+* CLOCK AND LOGIC
+* The logic moves sample, az and the code 2 ns after a rising edge. The sampler opens at 2 us,
+* az falls one cycle later, and each step gets three cycles: the strobe 250 ns after the step
+* decides, and cmp is read 2 ns after the following rising edge.
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_src clk 50
+vsample sample_src 0 pwl(0 {vdd} 2002n {vdd} 2003n 0)
+rsample sample_src sample 50
+vaz az_src 0 pwl(0 {vdd} 2102n {vdd} 2103n 0)
+raz az_src az 50
+iib ib 0 5u
+cib ib 0 20f
+
+* COMPARATOR
+xs vdd vss vout hold sample sampler
+xp vddp vss vout hold outp outn az ib preamp
+xl vdd vss outp outn clk cmp latch
+
+* cmp load: a minimum inverter, the D input of the logic flop
+xcn cmpx cmp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=1 m=1
+xcp cmpx cmp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=1 m=1
+ccmp cmp 0 2f
+
+* PREAMP ALONE FOR AC AND NOISE, AZ LOW, LOADED BY A LATCH IN RESET
+* The 1k source resistors are noiseless because their noise belongs to the op-amp figure.
+* The 1G resistors give the floating latch inputs the clamp level at DC, as az leaves them.
+vina ina_src 0 dc 0.631 ac 1
+rina ina_src ina 1k noisy=0
+vinb inb_src 0 dc 0.631
+rinb inb_src inb 1k noisy=0
+cina ina 0 5p
+iiba iba 0 5u
+xpa vdda vss ina inb outpa outna vss iba preamp
+xla vdda vss outpa outna vdd cmpa latch
+vlcm lcm 0 dc 0.75
+rlcp outpa lcm 1e9 noisy=0
+rlcn outna lcm 1e9 noisy=0
+
+.control
+set num_threads=1
+save v(hold) v(cmp) v(vdd) i(vdd) i(vddp) v(xp.vb) v(outpa) v(outna) v(ina) v(inb)
+tran 0.2n 27.2u
+
+* LATCH DECISIONS
+meas tran vddv find v(vdd) at=1u
+compose wanted values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+let errors = 0
+let k = 0
+repeat 16
+  unlet level
+  let when = 2502e-9 + 300e-9*k
+  meas tran level find v(cmp) at=$&when
+  if wanted[k] > 0.5
+    if level < 0.8*vddv
+      let errors = errors + 1
+    end
+  else
+    if level > 0.2*vddv
+      let errors = errors + 1
+    end
+  end
+  let k = k + 1
+end
+echo "decision_errors = $&errors"
+
+* SAMPLER
+meas tran hold_track find v(hold) at=2000n
+meas tran hold_open find v(hold) at=2052n
+meas tran hold_late find v(hold) at=27052n
+let pedestal_uv = abs(hold_open - hold_track)*1e6
+let droop_uv = abs(hold_late - hold_open)*1e6
+echo "pedestal_uv = $&pedestal_uv"
+echo "droop_uv = $&droop_uv"
+
+* SUPPLY CURRENT, AVERAGED OVER THE DECISIONS
+meas tran i_rest avg i(vdd) from=2202n to=7002n
+meas tran i_pre avg i(vddp) from=2202n to=7002n
+meas tran vb_level avg v(xp.vb) from=2202n to=7002n
+let idd_ua = abs(i_rest + i_pre)*1e6
+let preamp_idd_ua = abs(i_pre)*1e6
+echo "idd_ua = $&idd_ua"
+echo "preamp_idd_ua = $&preamp_idd_ua"
+
+* PREAMP GAIN AND BANDWIDTH
+delete all
+alter vlcm dc = vb_level
+ac dec 20 1k 1g
+let gain = db(v(outpa) - v(outna))
+meas ac preamp_gain_db find gain at=10k
+let corner_db = preamp_gain_db - 3
+meas ac f3db when gain=$&corner_db fall=1
+let preamp_bw_mhz = f3db/1e6
+echo "preamp_gain_db = $&preamp_gain_db"
+echo "preamp_bw_mhz = $&preamp_bw_mhz"
+
+* PREAMP NOISE AT 1 MHZ
+noise v(outpa, outna) vina dec 1 1e6 1e6
+setplot noise1
+let preamp_noise_nv = inoise_spectrum*1e9
+echo "preamp_noise_nv = $&preamp_noise_nv"
+.endc
+
+.end

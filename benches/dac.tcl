@@ -1,0 +1,345 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "linearity"}]
+if {$mode ni {linearity power}} {
+    puts stderr "usage: tclsh benches/dac.tcl ?linearity|power?"
+    exit 2
+}
+source [file join $root tools linearity.tcl]
+
+set started [clock milliseconds]
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set library [file join $root build cosim dac_ctrl_cosim.so]
+set core [file join $root spice dac_core.spice]
+
+# TIMELINE
+# Clock edges are at 50 ns + k x 100 ns. Codes are loaded on the edges
+# below and each is held 4 us; the settled value is the mean over the
+# last 0.5 us of the hold.
+set period 100e-9
+set release 10.02e-6
+set load_edges {35.05e-6 39.05e-6 43.05e-6 47.05e-6}
+set load_codes {0 1023 512 511}
+set hold 4e-6
+set stop [expr {[lindex $load_edges end] + $hold}]
+if {$mode eq "power"} {
+    set stop [expr {[lindex $load_edges 1] + $hold}]
+}
+set trim_read 34.95e-6
+
+proc fail {message} {
+    puts stderr "dac: $message"
+    exit 1
+}
+
+proc bus {name high {separator ""}} {
+    set nodes {}
+    for {set bit $high} {$bit >= 0} {incr bit -1} {
+        lappend nodes $name$separator$bit
+    }
+    return $nodes
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One ngspice run. Any error line voids the run, and a failed measure
+# leaves its name without a value, which the caller treats as a failure.
+proc ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        fail "ngspice failed on [file tail $deck]: $message (see $log)"
+    }
+    set text [read_file $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|could not find|no such|simulation interrupted|timestep too small} $line]} {
+            fail "ngspice reported '[string trim $line]' in $log"
+        }
+    }
+    return $text
+}
+
+proc measured {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]} {
+        fail "no value for $name"
+    }
+    return $value
+}
+
+# The dac_core port order, with bracket-free node names for the bridges
+proc core_nodes {} {
+    return [concat vdd 0 vref vcm vout clk [bus msb 14] [bus lsb 5] extra \
+        [bus trim 74] half sample az cmp]
+}
+
+proc wrap {words} {
+    set lines {}
+    set line ""
+    foreach word $words {
+        if {[string length $line] > 90} {
+            lappend lines $line
+            set line "+"
+        }
+        append line " $word"
+    }
+    lappend lines $line
+    return [join $lines \n]
+}
+
+proc pwl_steps {name node low high steps} {
+    set points [list 0 $low]
+    foreach {time level} $steps {
+        set before [lindex $points end]
+        lappend points $time $before [expr {$time + 1e-9}] [expr {$level ? $high : $low}]
+    }
+    return "$name ${node}_src 0 pwl([join $points { }])\nr$name ${node}_src $node 50"
+}
+
+# SOURCES SHARED BY BOTH DECKS
+set common [join [list \
+    "* references and load" \
+    "vref_src vref_src 0 {vref}" \
+    "rref vref_src vref 20" \
+    "cref vref 0 100p" \
+    "vcm_src vcm_src 0 {vcm}" \
+    "rcm vcm_src vcm 1k" \
+    "cload vout 0 5p"] \n]
+
+# DECK 1: POWER-UP, CALIBRATION, CODE STEPS
+set stimulus {}
+lappend stimulus "vsup vdd_src 0 pwl(0 0 1u {vdd})" "rsup vdd_src vdd 0.5"
+lappend stimulus "vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)" "rclk clk_src clk 50"
+lappend stimulus [pwl_steps vrst rst_n 0 {{vdd}} [list $release 1]]
+
+set load_steps {}
+foreach edge $load_edges {
+    lappend load_steps [expr {$edge - 30e-9}] 1 [expr {$edge + 40e-9}] 0
+}
+lappend stimulus [pwl_steps vload load 0 {{vdd}} $load_steps]
+for {set bit 9} {$bit >= 0} {incr bit -1} {
+    set steps {}
+    foreach edge $load_edges code $load_codes {
+        lappend steps [expr {$edge - 40e-9}] [expr {($code >> $bit) & 1}]
+    }
+    lappend stimulus [pwl_steps vcode$bit code$bit 0 {{vdd}} $steps]
+}
+
+set inputs [concat cmp load [bus code 9] rst_n clk]
+set outputs [concat cal_done az sample half [bus trim 74] extra [bus lsb 5] [bus msb 14]]
+set digital_in [lmap node $inputs {string cat d_ $node}]
+set digital_out [lmap node $outputs {string cat d_ $node}]
+
+set logic [join [list \
+    "* logic through d_cosim" \
+    "abridge_in \[[join $inputs]\]\n+ \[[join $digital_in]\] to_digital" \
+    ".model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})" \
+    ".model dac_ctrl_logic d_cosim simulation=\"$library\"" \
+    "alogic \[[join $digital_in]\]\n+ \[[join $digital_out]\] dac_ctrl_logic" \
+    "abridge_out \[[join $digital_out]\]\n+ \[[join $outputs]\] to_analog" \
+    ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)"] \n]
+
+set measures {}
+lappend measures "meas tran t_done when v(cal_done)=[expr {$vdd / 2}] rise=1"
+foreach edge $load_edges code $load_codes {
+    set end [expr {$edge + $hold - 50e-9}]
+    if {$end > $stop} break
+    lappend measures "meas tran v_$code avg v(vout) from=[expr {$end - 0.5e-6}] to=$end"
+    lappend measures "meas tran i_vdd_$code avg i(vsup) from=[expr {$edge + 1e-6}] to=$end"
+    lappend measures "meas tran i_vref_$code avg i(vref_src) from=[expr {$edge + 1e-6}] to=$end"
+}
+set calibration_from [expr {$release + 3e-6}]
+set calibration_to [expr {$release + 24e-6}]
+lappend measures "meas tran i_vdd_cal avg i(vsup) from=$calibration_from to=$calibration_to"
+lappend measures "meas tran i_vref_cal avg i(vref_src) from=$calibration_from to=$calibration_to"
+foreach node [bus trim 74] {
+    lappend measures "meas tran $node find v($node) at=$trim_read"
+}
+lappend measures "meas tran v_half find v(half) at=$trim_read"
+
+set tran_deck [join [list \
+    "* dacsteercal power-up, calibration and code steps" \
+    ".include $header" \
+    ".include $netlist" \
+    ".include $core" \
+    ".options reltol=1e-5 method=gear" \
+    $common \
+    [join $stimulus \n] \
+    $logic \
+    "xdac [wrap [core_nodes]] dac_core" \
+    ".control" \
+    "save v(vout) v(cal_done) v(half) i(vsup) i(vref_src) [join [lmap node [bus trim 74] {string cat "v(" $node ")"}] { }]" \
+    "tran 2n $stop 0 5n" \
+    [join $measures \n] \
+    "linearize v(vout)" \
+    "wrdata [file join $dir vout.txt] v(vout)" \
+    "quit" \
+    ".endc" \
+    ".end"] \n]
+write_file [file join $dir tran.sp] $tran_deck
+set tran [ngspice [file join $dir tran.sp] [file join $dir tran.log]]
+
+# POWER FROM VDD AND VREF
+# VREF sinks the array current, so its share is counted by magnitude. The
+# logic is co-simulated as events and draws nothing here.
+if {$mode eq "power"} {
+    foreach phase {cal 0 1023} label {calibration code0 code1023} {
+        set from_vdd [expr {-[measured $tran i_vdd_$phase] * $vdd}]
+        set from_vref [expr {abs([measured $tran i_vref_$phase]) * $env(SIGNOFF_VREF)}]
+        puts [format "vdd_%s_mw = %.4f" $label [expr {$from_vdd * 1e3}]]
+        puts [format "vref_%s_mw = %.4f" $label [expr {$from_vref * 1e3}]]
+        puts [format "total_mw = %.4f" [expr {($from_vdd + $from_vref) * 1e3}]]
+    }
+    puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+    exit 0
+}
+
+# CALIBRATION RESULT
+set t_done [measured $tran t_done]
+set edge0 [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
+set cal_cycles [expr {round(($t_done - $edge0) / $period)}]
+
+set trims {}
+foreach node [bus trim 74] {
+    lappend trims [expr {[measured $tran $node] > $vdd / 2 ? 1 : 0}]
+}
+if {[measured $tran v_half] < $vdd / 2} {
+    fail "the half step is off after calibration"
+}
+set settled {}
+foreach code $load_codes {
+    dict set settled $code [measured $tran v_$code]
+}
+
+# FULL-SCALE SETTLING
+# The last time VOUT lies outside 0.5 LSB of its settled value after the 0 to 1023 step.
+set lsb [expr {([dict get $settled 1023] - [dict get $settled 0]) / 1023.0}]
+set final [dict get $settled 1023]
+set step_edge [lindex $load_edges 1]
+set window_end [expr {$step_edge + $hold - 50e-9}]
+set last_out {}
+set samples 0
+foreach line [split [read_file [file join $dir vout.txt]] \n] {
+    if {[llength $line] != 2} continue
+    lassign $line time volts
+    if {$time < $step_edge || $time > $window_end} continue
+    incr samples
+    if {abs($volts - $final) > 0.5 * $lsb} {
+        set last_out $time
+    }
+}
+if {$samples < 100} {
+    fail "too few VOUT points ($samples) after the full-scale step"
+}
+if {$last_out eq ""} {
+    fail "VOUT never left the 0.5 LSB band, so the step did not happen"
+}
+set settle_us [expr {($last_out - $step_edge) * 1e6}]
+
+# DECK 2: DC POINTS OF ALL 1024 CODES
+# The drivers' inputs take the code from one swept source, so one .dc gives
+# all codes. Trims are held by sources, first at the values found, then at 10000.
+set dc_lines {}
+lappend dc_lines "vsup vdd 0 {vdd}" "vclk clk 0 {vdd}" "vsample sample 0 {vdd}" "vaz az 0 {vdd}"
+lappend dc_lines "vsweep code 0 0" "vextra extra 0 0"
+for {set k 0} {$k < 15} {incr k} {
+    lappend dc_lines "bmsb$k msb$k 0 v={vdd*u(floor(v(code)/64+1e-6)-$k-0.5)}"
+}
+for {set j 0} {$j < 6} {incr j} {
+    set weight [expr {1 << $j}]
+    lappend dc_lines "blsb$j lsb$j 0 v={vdd*(floor(v(code)/$weight+1e-6)-2*floor(v(code)/[expr {2 * $weight}]+1e-6))}"
+}
+set bit 74
+foreach value $trims {
+    lappend dc_lines "vtrim$bit trim$bit 0 [expr {$value ? {{vdd}} : 0}]"
+    incr bit -1
+}
+lappend dc_lines "vhalf half 0 {vdd}"
+set untrim {}
+for {set bit 74} {$bit >= 0} {incr bit -1} {
+    lappend untrim "alter vtrim$bit dc = [expr {$bit % 5 == 4 ? $vdd : 0}]"
+}
+lappend untrim "alter vhalf dc = 0"
+
+set dc_deck [join [list \
+    "* dacsteercal DC points of every code" \
+    ".include $header" \
+    ".include $netlist" \
+    ".include $core" \
+    ".options reltol=1e-6" \
+    $common \
+    [join $dc_lines \n] \
+    "xdac [wrap [core_nodes]] dac_core" \
+    ".control" \
+    "save v(vout)" \
+    "dc vsweep 0 1023 1" \
+    "wrdata [file join $dir trimmed.raw] v(vout)" \
+    [join $untrim \n] \
+    "dc vsweep 0 1023 1" \
+    "wrdata [file join $dir untrimmed.raw] v(vout)" \
+    "quit" \
+    ".endc" \
+    ".end"] \n]
+write_file [file join $dir dc.sp] $dc_deck
+ngspice [file join $dir dc.sp] [file join $dir dc.log]
+
+# wrdata writes the sweep value as a float, the extractor wants integer codes
+proc code_file {raw path} {
+    set lines {}
+    foreach line [split [read_file $raw] \n] {
+        if {[llength $line] != 2} continue
+        lassign $line code volts
+        lappend lines "[expr {round($code)}] $volts"
+    }
+    write_file $path "[join $lines \n]\n"
+    return $path
+}
+set trimmed [linearity::measure [linearity::read [code_file [file join $dir trimmed.raw] [file join $dir trimmed.txt]]]]
+set untrimmed [linearity::measure [linearity::read [code_file [file join $dir untrimmed.raw] [file join $dir untrimmed.txt]]]]
+
+# The DC points must repeat the transient's settled codes, which shows
+# that both decks drew the same mismatch and that the holds settled.
+set dc_volts [dict get [linearity::read [file join $dir trimmed.txt]] volts]
+set worst_repeat 0.0
+foreach code $load_codes {
+    set difference [expr {abs([lindex $dc_volts $code] - [dict get $settled $code]) / $lsb}]
+    puts [format "repeat_%d_lsb = %.4f" $code $difference]
+    set worst_repeat [expr {max($worst_repeat, $difference)}]
+}
+
+# FIGURES
+puts "cal_cycles = $cal_cycles"
+for {set cell 0} {$cell < 15} {incr cell} {
+    set wire 0
+    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
+        incr wire [expr {$value * $weight}]
+    }
+    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
+}
+foreach code {511 512} {
+    set error [expr {abs(([dict get $settled $code] - [dict get $settled 0]) / $lsb - $code)}]
+    puts [format "step_error_lsb = %.4f" $error]
+}
+puts [format "settle_us = %.3f" $settle_us]
+puts [linearity::report $trimmed]
+puts [linearity::report $untrimmed untrimmed]
+puts [format "lsb_mv = %.4f" [expr {[dict get $trimmed lsb] * 1e3}]]
+puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+
+if {$worst_repeat > 0.1} {
+    fail [format "the DC points differ from the settled transient by %.3f LSB (limit 0.1)" $worst_repeat]
+}

@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work against the requirements alone. Each finding below came with a case worked by hand or with small pole and nodal sums; none came from a circuit simulation. The plan was changed for every serious finding, and the last column names the run that has to show the change holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With inputs at 0.6 V, a pfet_01v8 pair needs about 1.17 V of source-gate drive at ss and -40 C, which puts its source above a 1.62 V supply. Every amplifier stops working at ss_cold.
+     - serious
+     - pfet_01v8_lvt input pairs in their own well tied to the source, a single tail device, and the tail headroom printed by the loop bench
+     - loop bench at ss_cold and ss_hot (open_loop_gain, phase_margin, tail_headroom_v); calnoise and dac benches at ss_cold
+   * - 2
+     - The rule that a cell above the sample clears its trial bit was applied to a two's-complement trim. Setting the top bit then lowers the cell, so a cell that needs +1 LSB ends at -0.25 LSB and leaves 1.1 LSB of DNL at its carry.
+     - serious
+     - the search works on the offset-binary wire code from 10000, and two's complement is used only where a trim is reported
+     - the dac bench prints the trims found, and the fixed seeds give cells that need both signs; dnl rows at every corner
+   * - 3
+     - At two cycles a decision the latch fires 150 ns after a trim change. With a 4 MHz op-amp and a 3 MHz preamp 18% of a 2 LSB step is left, so a cell within 0.36 LSB of the threshold takes the wrong bit, which a floor search cannot undo.
+     - serious
+     - the first trial goes out with the cell swap, decisions take 4, 3, 3, 3 and 2 cycles, the reference phase is 16 cycles with the reference already on during reset (244 cycles in all), GBW at least 6 MHz and the preamp at 3.5 MHz
+     - cal_time and dnl rows at ss_hot and ss_cold; the trimstep bench prints the residual of a 2 LSB trim step at the 250 ns strobe
+   * - 4
+     - The noise budget counted the held sample and each decision apart. Because the sampler opens before az falls, the hold capacitor's kT/C cancels and the shared term is one more decision-sized sample, so the total is sqrt(2) times one decision, 51 to 63 uV with a 5 MHz preamp at 12 nV/rtHz.
+     - serious
+     - op-amp and preamp at 7 nV/rtHz or less, the preamp at 3.5 MHz, and the budget counted as sqrt(2) times a decision plus the offset-storage kT/C over the gain
+     - cal_noise row at 85 C at every corner
+   * - 5
+     - An R-2R LSB ladder turns a few millivolts between SUM and DUM into 0.04 LSB of uncalibrated DNL per millivolt at every carry, and switch resistance that sits only in its 2R legs gives -0.20 LSB at code 32 at ss_cold.
+     - serious
+     - independent LSB legs and extra unit from VREF, built of the 250 kOhm unit, with every switch scaled to its leg current
+     - dnl rows with both seeds at every corner; model_agreement
+   * - 6
+     - The array is extracted with capacitance only, so a 5 Ohm SUM bus, which moves the farthest cell by 0.31 LSB at full scale, would never reach the INL bench.
+     - serious
+     - wide centre-tapped SUM and DUM buses of at most 1 Ohm to the farthest cell, with Rf and the op-amp input at the centre, and a layout report of the bus resistance that fails the build above 1 Ohm
+     - the layout build's bus report; inl rows on the extracted array (not built yet)
+   * - 7
+     - Both amplifiers source up to 0.27 mA. An NMOS common-source output would idle at that current and take power to about 1.59 mW.
+     - minor
+     - PMOS common-source output with a small NMOS sink
+     - power row; loop bench at full scale
+   * - 8
+     - The load grows to 3.9 kOhm at full scale, so the gain falls from code 0 and the endpoint bow is 0.23 LSB rather than 0.13 LSB.
+     - minor
+     - bow budget of 0.23 LSB, and the model carries gain against load
+     - inl rows; model_agreement
+   * - 9
+     - Equal switches in every 2R leg of the LSB ladder skew it by -0.20 LSB at code 32 at ss_cold.
+     - minor
+     - none needed, the independent legs of finding 5 replace the ladder
+     - dnl rows
+   * - 10
+     - The power bench is a second whole-circuit transient, so CI takes about 35 minutes rather than 25.
+     - minor
+     - a CI budget of 35 minutes with each dac run under 20 minutes
+     - the dac bench prints run_minutes; CI's recorded duration
+
+The reviewers also checked and found sound the unit currents and resistances, the constant array current of 1084 LSB, the trim range and half step, the reference code equal to an MSB cell, full-scale settling, the 20 Ohm VREF source as a gain error only, the nfet switches at ss_cold, the sampler pedestal absorbed by the offset storage, the make-before-break reasoning, the locked bench and figure names, and the mismatch seeds.
