@@ -171,19 +171,22 @@ foreach node [bus trim 74] {
 }
 lappend measures "meas tran v_half find v(half) at=$trim_read"
 
+# ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
+# time points, so xtrtol puts it back to 7 and bypass skips devices that have
+# settled. The repeat check against the DC deck below guards the accuracy.
 set tran_deck [join [list \
     "* dacsteercal power-up, calibration and code steps" \
     ".include $header" \
     ".include $netlist" \
     ".include $core" \
-    ".options reltol=1e-5 method=gear" \
+    ".options reltol=1e-4 xtrtol=7 bypass=1" \
     $common \
     [join $stimulus \n] \
     $logic \
     "xdac [wrap [core_nodes]] dac_core" \
     ".control" \
     "save v(vout) v(cal_done) v(half) i(vsup) i(vref_src) [join [lmap node [bus trim 74] {string cat "v(" $node ")"}] { }]" \
-    "tran 2n $stop 0 5n" \
+    "tran 2n $stop 0 20n" \
     [join $measures \n] \
     "linearize v(vout)" \
     "wrdata [file join $dir vout.txt] v(vout)" \

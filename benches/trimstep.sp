@@ -1,5 +1,7 @@
 * trim step residual at the 250 ns strobe through the output amplifier and the preamp
 
+.include spice/dac_core.spice
+
 * SUPPLIES AND REFERENCES
 vsup vdd_src 0 pwl(0 0 1u {vdd})
 rsup vdd_src vdd 0.5

@@ -58,19 +58,19 @@ C {devices/lab_pin.sym} 260 240 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {pulls pg low while start is high} 180 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 240 0 0 {name=Mout_amp L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 210 0 1 {name=l32 sig_type=std_logic lab=ib_amp}
-C {devices/lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 240 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {copy of Mn1, L=4 for output resistance} 420 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=Mout_buf L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 210 0 1 {name=l36 sig_type=std_logic lab=ib_buf}
-C {devices/lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 740 270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 240 0 1 {name=l39 sig_type=std_logic lab=vss}
 T {copy of Mn1, L=4 for output resistance} 660 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 240 0 0 {name=Mout_pre L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 210 0 1 {name=l40 sig_type=std_logic lab=ib_pre}
-C {devices/lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 240 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {copy of Mn1, L=4 for output resistance} 900 285 0 0 0.2 0.2 {}
@@ -102,3 +102,12 @@ C {devices/capa.sym} 1200 480 0 0 {name=Cw_ib_pre m=1 value=20f footprint=1206 d
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l56 sig_type=std_logic lab=ib_pre}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l57 sig_type=std_logic lab=vss}
 T {estimated wire load} 1140 525 0 0 0.2 0.2 {}
+T {OUTPUT GATE FILTER} 1380 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 240 0 0 {name=Rfilt L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 210 0 0 {name=l90 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l91 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 1380 240 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 240 0 0 {name=Cfilt model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1550 210 0 0 {name=l93 sig_type=std_logic lab=nbf}
+C {devices/lab_pin.sym} 1550 270 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {200 kOhm and 2 pF: 400 kHz corner keeps the core noise out of the amplifier and preamp bias, 0.4 us for start-up} 1380 300 0 0 0.2 0.2 {}
