@@ -30,6 +30,7 @@ if {$mode eq "power"} {
     set stop [expr {[lindex $load_edges 1] + $hold}]
 }
 set trim_read 34.95e-6
+set dc_seconds 600
 
 proc fail {message} {
     puts stderr "dac: $message"
@@ -61,8 +62,12 @@ proc read_file {path} {
 
 # One ngspice run. Any error line voids the run, and a failed measure
 # leaves its name without a value, which the caller treats as a failure.
-proc ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+proc ngspice {deck log {limit 0}} {
+    set command [list ngspice -b $deck]
+    if {$limit > 0} {
+        set command [list timeout $limit {*}$command]
+    }
+    if {[catch {exec {*}$command > $log 2>@1} message]} {
         fail "ngspice failed on [file tail $deck]: $message (see $log)"
     }
     set text [read_file $log]
@@ -253,6 +258,22 @@ if {$last_out eq ""} {
 }
 set settle_us [expr {($last_out - $step_edge) * 1e6}]
 
+# TRANSIENT FIGURES
+puts "cal_cycles = $cal_cycles"
+for {set cell 0} {$cell < 15} {incr cell} {
+    set wire 0
+    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
+        incr wire [expr {$value * $weight}]
+    }
+    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
+}
+foreach code {511 512} {
+    set error [expr {abs(([dict get $settled $code] - [dict get $settled 0]) / $lsb - $code)}]
+    puts [format "step_error_lsb = %.4f" $error]
+}
+puts [format "settle_us = %.3f" $settle_us]
+flush stdout
+
 # DECK 2: DC POINTS OF ALL 1024 CODES
 # The drivers' inputs take the code from one swept source, so one .dc gives
 # all codes. Trims are held by sources, first at the values found, then at 10000.
@@ -298,7 +319,9 @@ set dc_deck [join [list \
     ".endc" \
     ".end"] \n]
 write_file [file join $dir dc.sp] $dc_deck
-ngspice [file join $dir dc.sp] [file join $dir dc.log]
+# The sweep needs gmin stepping at most codes with the transistor op-amps,
+# so it is bounded to keep the run inside the bench's time-out.
+ngspice [file join $dir dc.sp] [file join $dir dc.log] $dc_seconds
 
 # wrdata writes the sweep value as a float, the extractor wants integer codes
 proc code_file {raw path} {
@@ -314,6 +337,12 @@ proc code_file {raw path} {
 set trimmed [linearity::measure [linearity::read [code_file [file join $dir trimmed.raw] [file join $dir trimmed.txt]]]]
 set untrimmed [linearity::measure [linearity::read [code_file [file join $dir untrimmed.raw] [file join $dir untrimmed.txt]]]]
 
+# DC FIGURES
+puts [linearity::report $trimmed]
+puts [linearity::report $untrimmed untrimmed]
+puts [format "lsb_mv = %.4f" [expr {[dict get $trimmed lsb] * 1e3}]]
+puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+
 # The DC points must repeat the transient's settled codes, which shows
 # that both decks drew the same mismatch and that the holds settled.
 set dc_volts [dict get [linearity::read [file join $dir trimmed.txt]] volts]
@@ -323,25 +352,6 @@ foreach code $load_codes {
     puts [format "repeat_%d_lsb = %.4f" $code $difference]
     set worst_repeat [expr {max($worst_repeat, $difference)}]
 }
-
-# FIGURES
-puts "cal_cycles = $cal_cycles"
-for {set cell 0} {$cell < 15} {incr cell} {
-    set wire 0
-    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
-        incr wire [expr {$value * $weight}]
-    }
-    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
-}
-foreach code {511 512} {
-    set error [expr {abs(([dict get $settled $code] - [dict get $settled 0]) / $lsb - $code)}]
-    puts [format "step_error_lsb = %.4f" $error]
-}
-puts [format "settle_us = %.3f" $settle_us]
-puts [linearity::report $trimmed]
-puts [linearity::report $untrimmed untrimmed]
-puts [format "lsb_mv = %.4f" [expr {[dict get $trimmed lsb] * 1e3}]]
-puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
 
 if {$worst_repeat > 0.1} {
     fail [format "the DC points differ from the settled transient by %.3f LSB (limit 0.1)" $worst_repeat]
