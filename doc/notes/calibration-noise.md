@@ -11,3 +11,5 @@ The first run gave 100.8 uV at tt (`signoff sim signoff/dacsteercal.toml calnois
 - Result: 61.3 uV at tt at 85 C with 2 pF (59.7 uV with 3 pF). The row is still missed and stays pending.
 
 What is left is mostly the white noise of the op-amp input pair, Rf and the preamp's first stage, each near the plan's 7 nV/rtHz or above it (the op-amp measured 9.0 nV/rtHz at tt), integrated over the preamp's noise bandwidth.
+
+The clean-clone CI run gave 48.5 uV at best and 408.9 uV at ff_cold, the worst corner. The ff_cold figure has not been broken down yet.
