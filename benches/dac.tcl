@@ -334,7 +334,8 @@ proc code_file {raw path} {
     write_file $path "[join $lines \n]\n"
     return $path
 }
-set trimmed [linearity::measure [linearity::read [code_file [file join $dir trimmed.raw] [file join $dir trimmed.txt]]]]
+set trimmed_points [linearity::read [code_file [file join $dir trimmed.raw] [file join $dir trimmed.txt]]]
+set trimmed [linearity::measure $trimmed_points]
 set untrimmed [linearity::measure [linearity::read [code_file [file join $dir untrimmed.raw] [file join $dir untrimmed.txt]]]]
 
 # DC FIGURES
@@ -345,7 +346,7 @@ puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 600
 
 # The DC points must repeat the transient's settled codes, which shows
 # that both decks drew the same mismatch and that the holds settled.
-set dc_volts [dict get [linearity::read [file join $dir trimmed.txt]] volts]
+set dc_volts [dict get $trimmed_points volts]
 set worst_repeat 0.0
 foreach code $load_codes {
     set difference [expr {abs([lindex $dc_volts $code] - [dict get $settled $code]) / $lsb}]
