@@ -17,20 +17,20 @@ set library [file join $root build cosim dac_ctrl_cosim.so]
 set core [file join $root spice dac_core.spice]
 
 # TIMELINE
-# Clock edges are at 50 ns + k x 100 ns. Codes are loaded on the edges
-# below and each is held 4 us; the settled value is the mean over the
-# last 0.5 us of the hold.
+# Clock edges are at 50 ns + k x 100 ns. Calibration ends 244 cycles after
+# the first edge after reset release, near 31.45 us. Codes are loaded on the
+# edges below and each is held 2.5 us; the settled value is the mean over
+# the last 0.5 us of the hold.
 set period 100e-9
-set release 10.02e-6
-set load_edges {35.05e-6 39.05e-6 43.05e-6 47.05e-6}
+set release 7.02e-6
+set load_edges {32.05e-6 34.55e-6 37.05e-6 39.55e-6}
 set load_codes {0 1023 512 511}
-set hold 4e-6
+set hold 2.5e-6
 set stop [expr {[lindex $load_edges end] + $hold}]
 if {$mode eq "power"} {
     set stop [expr {[lindex $load_edges 1] + $hold}]
 }
-set trim_read 34.95e-6
-set dc_seconds 600
+set trim_read 31.95e-6
 
 proc fail {message} {
     puts stderr "dac: $message"
@@ -62,12 +62,9 @@ proc read_file {path} {
 
 # One ngspice run. Any error line voids the run, and a failed measure
 # leaves its name without a value, which the caller treats as a failure.
-proc ngspice {deck log {limit 0}} {
-    set command [list ngspice -b $deck]
-    if {$limit > 0} {
-        set command [list timeout $limit {*}$command]
-    }
-    if {[catch {exec {*}$command > $log 2>@1} message]} {
+# Runs are bounded by ngspice's own iteration counts and the bench's minutes.
+proc ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
         fail "ngspice failed on [file tail $deck]: $message (see $log)"
     }
     set text [read_file $log]
@@ -88,7 +85,7 @@ proc measured {text name} {
 
 # The dac_core port order, with bracket-free node names for the bridges
 proc core_nodes {} {
-    return [concat vdd 0 vref vcm vout clk [bus msb 14] [bus lsb 5] extra \
+    return [concat vdd 0 vref vcm vout strobe [bus msb 14] [bus lsb 5] extra \
         [bus trim 74] half sample az cmp]
 }
 
@@ -145,7 +142,7 @@ for {set bit 9} {$bit >= 0} {incr bit -1} {
 }
 
 set inputs [concat cmp load [bus code 9] rst_n clk]
-set outputs [concat cal_done az sample half [bus trim 74] extra [bus lsb 5] [bus msb 14]]
+set outputs [concat strobe cal_done az sample half [bus trim 74] extra [bus lsb 5] [bus msb 14]]
 set digital_in [lmap node $inputs {string cat d_ $node}]
 set digital_out [lmap node $outputs {string cat d_ $node}]
 
@@ -177,14 +174,15 @@ foreach node [bus trim 74] {
 lappend measures "meas tran v_half find v(half) at=$trim_read"
 
 # ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
-# time points, so xtrtol puts it back to 7 and bypass skips devices that have
-# settled. The repeat check against the DC deck below guards the accuracy.
+# time points, so xtrtol puts it back to 7. Bypass stays off: skipped device
+# evaluations leak charge from the held sample, about 2 uV a cycle, and the
+# trims then follow a drifting threshold.
 set tran_deck [join [list \
     "* dacsteercal power-up, calibration and code steps" \
     ".include $header" \
     ".include $netlist" \
     ".include $core" \
-    ".options reltol=1e-4 xtrtol=7 bypass=1" \
+    ".options reltol=1e-4 xtrtol=7 bypass=0" \
     $common \
     [join $stimulus \n] \
     $logic \
@@ -275,29 +273,73 @@ puts [format "settle_us = %.3f" $settle_us]
 flush stdout
 
 # DECK 2: DC POINTS OF ALL 1024 CODES
-# The drivers' inputs take the code from one swept source, so one .dc gives
-# all codes. Trims are held by sources, first at the values found, then at 10000.
+# The DC deck holds dac_path alone, with its gate lines driven from the
+# swept code. At DC the drivers' outputs sit at the rails and the comparator
+# draws nothing from VOUT. Over codes 449 to 469 at tt the full dac_core gave
+# the same VOUT within 1 nV but needed about 130 Newton iterations a code,
+# against about 5 for dac_path.
+
+# Each gate line is a pair, NAMEp to the SUM side and NAMEn to the DUM side.
+proc gate_pair {name index expression} {
+    return [list \
+        "b${name}p$index ${name}p$index 0 v={vdd*($expression)}" \
+        "b${name}n$index ${name}n$index 0 v={vdd*(1-($expression))}"]
+}
+
+proc level_pair {name index value} {
+    return [list \
+        "v${name}p$index ${name}p$index 0 [expr {$value ? {{vdd}} : 0}]" \
+        "v${name}n$index ${name}n$index 0 [expr {$value ? 0 : {{vdd}}}]"]
+}
+
 set dc_lines {}
-lappend dc_lines "vsup vdd 0 {vdd}" "vclk clk 0 {vdd}" "vsample sample 0 {vdd}" "vaz az 0 {vdd}"
-lappend dc_lines "vsweep code 0 0" "vextra extra 0 0"
+lappend dc_lines "vsup vdd 0 {vdd}" "vsweep code 0 0"
 for {set k 0} {$k < 15} {incr k} {
-    lappend dc_lines "bmsb$k msb$k 0 v={vdd*u(floor(v(code)/64+1e-6)-$k-0.5)}"
+    lappend dc_lines {*}[gate_pair msb $k "u(floor(v(code)/64+1e-6)-$k-0.5)"]
 }
 for {set j 0} {$j < 6} {incr j} {
     set weight [expr {1 << $j}]
-    lappend dc_lines "blsb$j lsb$j 0 v={vdd*(floor(v(code)/$weight+1e-6)-2*floor(v(code)/[expr {2 * $weight}]+1e-6))}"
+    lappend dc_lines {*}[gate_pair lsb $j "floor(v(code)/$weight+1e-6)-2*floor(v(code)/[expr {2 * $weight}]+1e-6)"]
 }
+lappend dc_lines {*}[level_pair extra "" 0]
 set bit 74
 foreach value $trims {
-    lappend dc_lines "vtrim$bit trim$bit 0 [expr {$value ? {{vdd}} : 0}]"
+    lappend dc_lines {*}[level_pair trim $bit $value]
     incr bit -1
 }
-lappend dc_lines "vhalf half 0 {vdd}"
+lappend dc_lines {*}[level_pair half "" 1]
+
+# A source stands in for the preamp's bias diode (0.58 V at tt), since the
+# sink current it draws does not reach VOUT.
+lappend dc_lines "vpre ib_pre 0 0.6"
+
+# The sign-off start-up file puts ngspice in HSPICE compatibility mode, where
+# a plain .dc solves every code from scratch with gmin stepping. With an
+# event-driven instance in the circuit ngspice takes its XSPICE sweep, which
+# starts each code from the last solution. This bridge is there for that alone.
+lappend dc_lines "asolver \[vdd\] \[vdd_logic\] solver_bridge" \
+    ".model solver_bridge adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})"
+
+# Zero trim is 10000 on every cell with the half step off.
 set untrim {}
 for {set bit 74} {$bit >= 0} {incr bit -1} {
-    lappend untrim "alter vtrim$bit dc = [expr {$bit % 5 == 4 ? $vdd : 0}]"
+    set value [expr {$bit % 5 == 4}]
+    lappend untrim "alter vtrimp$bit dc = [expr {$value ? $vdd : 0}]" \
+        "alter vtrimn$bit dc = [expr {$value ? 0 : $vdd}]"
 }
-lappend untrim "alter vhalf dc = 0"
+lappend untrim "alter vhalfp dc = 0" "alter vhalfn dc = $vdd"
+
+proc path_nodes {} {
+    set nodes {vdd 0 vref vcm vout ib_pre}
+    foreach name {msbp msbn} {
+        lappend nodes {*}[bus $name 14]
+    }
+    foreach name {lsbp lsbn} {
+        lappend nodes {*}[bus $name 5]
+    }
+    lappend nodes extrap extran {*}[bus trimp 74] {*}[bus trimn 74] halfp halfn
+    return $nodes
+}
 
 set dc_deck [join [list \
     "* dacsteercal DC points of every code" \
@@ -307,7 +349,7 @@ set dc_deck [join [list \
     ".options reltol=1e-6" \
     $common \
     [join $dc_lines \n] \
-    "xdac [wrap [core_nodes]] dac_core" \
+    "xpath [wrap [path_nodes]] dac_path" \
     ".control" \
     "save v(vout)" \
     "dc vsweep 0 1023 1" \
@@ -319,9 +361,7 @@ set dc_deck [join [list \
     ".endc" \
     ".end"] \n]
 write_file [file join $dir dc.sp] $dc_deck
-# The sweep needs gmin stepping at most codes with the transistor op-amps,
-# so it is bounded to keep the run inside the bench's time-out.
-ngspice [file join $dir dc.sp] [file join $dir dc.log] $dc_seconds
+ngspice [file join $dir dc.sp] [file join $dir dc.log]
 
 # wrdata writes the sweep value as a float, the extractor wants integer codes
 proc code_file {raw path} {

@@ -12,6 +12,7 @@ module dac_ctrl (
   output logic        half,
   output logic        sample,
   output logic        az,
+  output logic        strobe,                  // latch clock, low phase evaluates
   output logic        cal_done
 );
 
@@ -24,24 +25,33 @@ module dac_ctrl (
 
   state_t     state;
   logic [4:0] hold_count;
+  logic       park;                            // holds the latch in reset
   logic [3:0] cell_index;
   logic [3:0] tick;                            // edges since the cell started
 
   // DECISION SCHEDULE
+  function automatic logic decision_tick(input logic [3:0] value);
+    case (value)
+      4'd4, 4'd7, 4'd10, 4'd13, 4'd15: return 1'b1;
+      default:                          return 1'b0;
+    endcase
+  endfunction
+
   logic       decide;
+  logic       decide_next;
   logic [2:0] trial_bit;
   logic [6:0] trim_index;
 
+  assign decide      = decision_tick(tick);
+  assign decide_next = state == SEARCH && tick != CELL_TICKS && decision_tick(tick + 4'd1);
+
   always_comb begin
-    decide    = 1'b1;
-    trial_bit = 3'd0;
     case (tick)
       4'd4:    trial_bit = 3'd4;
       4'd7:    trial_bit = 3'd3;
       4'd10:   trial_bit = 3'd2;
       4'd13:   trial_bit = 3'd1;
-      4'd15:   trial_bit = 3'd0;
-      default: decide = 1'b0;
+      default: trial_bit = 3'd0;
     endcase
   end
 
@@ -51,6 +61,12 @@ module dac_ctrl (
   logic [14:0] thermometer;
 
   assign thermometer = ~(15'h7fff << code[9:6]);
+
+  // LATCH STROBE
+  // park falls on the rising edge that starts the last cycle of a decision,
+  // while clk is high, so strobe has no glitch and the latch fires once on
+  // the falling edge before the edge that reads cmp.
+  assign strobe = clk | park;
 
   // SEQUENCER
   always_ff @(posedge clk or negedge rst_n) begin
@@ -66,8 +82,10 @@ module dac_ctrl (
       half       <= 1'b0;
       sample     <= 1'b1;
       az         <= 1'b1;
+      park       <= 1'b1;
       cal_done   <= 1'b0;
     end else begin
+      park <= !decide_next;
       case (state)
         HOLD: begin
           hold_count <= hold_count + 5'd1;

@@ -13,7 +13,7 @@ set log [file join $build vlnggen.log]
 # so a width change in the wrapper can silently reorder the d_cosim vectors.
 set expected_inputs [list VL_DATA(16,din,13,0)]
 set expected_outputs [list \
-    VL_DATA(,dout3,25,0) \
+    VL_DATA(,dout3,26,0) \
     VL_DATA(,dout2,24,0) \
     VL_DATA(,dout1,24,0) \
     VL_DATA(,dout0,24,0)]

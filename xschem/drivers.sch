@@ -23,6 +23,12 @@ C {devices/opin.sym} -600 -10 0 0 {name=p14 lab=trimp[74:0]}
 C {devices/opin.sym} -600 20 0 0 {name=p15 lab=trimn[74:0]}
 C {devices/opin.sym} -600 50 0 0 {name=p16 lab=halfp}
 C {devices/opin.sym} -600 80 0 0 {name=p17 lab=halfn}
+C {devices/ipin.sym} -600 110 0 0 {name=p18 lab=strobe}
+C {devices/ipin.sym} -600 140 0 0 {name=p19 lab=sample}
+C {devices/ipin.sym} -600 170 0 0 {name=p20 lab=az}
+C {devices/opin.sym} -600 200 0 0 {name=p21 lab=strobe_buf}
+C {devices/opin.sym} -600 230 0 0 {name=p22 lab=sample_buf}
+C {devices/opin.sym} -600 260 0 0 {name=p23 lab=az_buf}
 
 T {MSB LINES} 0 -150 0 0 0.3 0.3 {}
 C {mbb_driver.sym} 100 0 0 0 {name=xmsb[14:0]}
@@ -64,3 +70,24 @@ C {devices/lab_pin.sym} 580 420 0 1 {name=l23 lab=halfn}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l25 lab=vss}
 T {fans out to all 15 cells} 540 500 0 0 0.2 0.2 {}
+
+T {COMPARATOR CONTROL} 800 250 0 0 0.3 0.3 {}
+T {inverter pairs buffer the logic's strobe, sample and az, so the latch kick and switch injection follow the cells and not a bench edge} 800 290 0 0 0.2 0.2 {}
+C {static_driver.sym} 900 400 0 0 {name=xstrobe}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l26 lab=strobe}
+C {devices/lab_pin.sym} 980 380 0 1 {name=l27 lab=strobe_buf}
+C {devices/lab_pin.sym} 980 420 0 1 {name=l28 lab=strobe_inv}
+C {devices/lab_pin.sym} 900 320 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 900 480 0 0 {name=l30 lab=vss}
+C {static_driver.sym} 1200 400 0 0 {name=xsample}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l31 lab=sample}
+C {devices/lab_pin.sym} 1280 380 0 1 {name=l32 lab=sample_buf}
+C {devices/lab_pin.sym} 1280 420 0 1 {name=l33 lab=sample_inv}
+C {devices/lab_pin.sym} 1200 320 0 0 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 1200 480 0 0 {name=l35 lab=vss}
+C {static_driver.sym} 1500 400 0 0 {name=xaz}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l36 lab=az}
+C {devices/lab_pin.sym} 1580 380 0 1 {name=l37 lab=az_buf}
+C {devices/lab_pin.sym} 1580 420 0 1 {name=l38 lab=az_inv}
+C {devices/lab_pin.sym} 1500 320 0 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 1500 480 0 0 {name=l40 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 100 -10 100 210 {}
-L 4 100 210 -100 210 {}
-L 4 -100 210 -100 -10 {}
+L 4 100 -10 100 270 {}
+L 4 100 270 -100 270 {}
+L 4 -100 270 -100 -10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 L 4 -120 10 -100 10 {}
 T {vdd} -95 5 0 0 0.2 0.2 {}
@@ -62,5 +62,23 @@ T {halfp} 95 165 0 1 0.2 0.2 {}
 B 5 117.5 187.5 122.5 192.5 {name=halfn dir=out}
 L 4 100 190 120 190 {}
 T {halfn} 95 185 0 1 0.2 0.2 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=strobe dir=in}
+L 4 -120 150 -100 150 {}
+T {strobe} -95 145 0 0 0.2 0.2 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=sample dir=in}
+L 4 -120 170 -100 170 {}
+T {sample} -95 165 0 0 0.2 0.2 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=az dir=in}
+L 4 -120 190 -100 190 {}
+T {az} -95 185 0 0 0.2 0.2 {}
+B 5 117.5 207.5 122.5 212.5 {name=strobe_buf dir=out}
+L 4 100 210 120 210 {}
+T {strobe_buf} 95 205 0 1 0.2 0.2 {}
+B 5 117.5 227.5 122.5 232.5 {name=sample_buf dir=out}
+L 4 100 230 120 230 {}
+T {sample_buf} 95 225 0 1 0.2 0.2 {}
+B 5 117.5 247.5 122.5 252.5 {name=az_buf dir=out}
+L 4 100 250 120 250 {}
+T {az_buf} 95 245 0 1 0.2 0.2 {}
 T {@name} -100 -30 0 0 0.25 0.25 {}
-T {@symname} -100 215 0 0 0.25 0.25 {}
+T {@symname} -100 275 0 0 0.25 0.25 {}

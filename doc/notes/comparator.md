@@ -1,6 +1,6 @@
 # Calibration comparator
 
-The comparator decides whether VOUT is above or below the sample of VOUT held at the reference code. It is made of three leaf cells: the sampler, a two-stage preamp with output offset storage, and a StrongARM latch. The sampler opens one cycle before az falls, so the coupling capacitors store the preamp offset together with the sampler's pedestal and the held kT/C. The latch strobes on the falling clock edge and its SR latch holds cmp through the next rising edge.
+The comparator decides whether VOUT is above or below the sample of VOUT held at the reference code. It is made of three leaf cells: the sampler, a two-stage preamp with output offset storage, and a StrongARM latch. The sampler opens one cycle before az falls, so the coupling capacitors store the preamp offset together with the sampler's pedestal and the held kT/C. The latch strobes on the falling edge of strobe, which the logic lets through only in the last cycle of each decision, and its SR latch holds cmp through the next rising clock edge. In dac_core the drivers cell buffers strobe, sample and az before they reach the latch, sampler and preamp.
 
 ## Cells
 

@@ -1,23 +1,40 @@
-# Whole-DAC linearity at tt
+# Whole-DAC linearity
 
-The figures below come from `signoff sim signoff/dacsteercal.toml dac --corner tt` on the schematic netlists, mismatch samples 1 and 2. The transient deck ran to the end in both samples, and the DC deck did not finish.
+The dac bench powers the whole DAC up, releases reset at 7 us, lets the logic calibrate through d_cosim, and then loads codes 0, 1023, 512 and 511 for 2.5 us each. A second deck then takes DC points of all 1024 codes, once with the trims found and once at zero trim, and tools/linearity.tcl reduces them to endpoint INL and DNL.
 
-## Calibration threshold drifts during the search
+## Figures at tt
 
-After calibration the settled codes 511 and 512 lie 3.26 and 2.53 LSB above the line through codes 0 and 1023 (sample 1), so function_typical is missed. Calibration itself runs as planned: cal_done rises 244 cycles after the first clock edge after reset release, and the trims come out between -2 and +0.5 LSB, both signs present in both samples.
+From `signoff sim signoff/dacsteercal.toml dac --corner tt` on the schematic netlists, mismatch samples 1 and 2.
 
-- Cause: the level that each cell is trimmed to falls through the search. With the reference code VOUT sat at 630.20 mV before the sampler opened. VOUT at the end of each cell's search, read from the sample 1 transient, falls from 630.28 mV (cell 0) to 629.41 mV (cell 14), about 1.8 LSB in 22 us. The cells are trimmed in thermometer order, so this ramp turns into a bow of about 3 LSB at mid-scale. A DC operating point of codes 0, 511, 512 and 1023 with the trims found gave the same voltages as the transient within 0.01 mV, and SUM moved by only 0.23 mV from code 0 to full scale, so the amplifier's gain and settling do not cause it.
-- The comparator bench (sampler, preamp and latch alone, short pattern) showed 8.8 uV of hold droop over 25 us at tt, far less than this drift. What the whole circuit adds over 225 strobes has not been isolated yet. Drift of the charge on the floating far side of the preamp's coupling capacitors (latch kickback, az switch leakage) and of the held sample are the two candidates left.
-- Fix: not made yet. The row stays pending with its figure.
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| cal_cycles | 244 | 244 |
+| trims found (LSB) | -0.75 to +1.00 | -1.00 to +0.75 |
+| step_error_lsb (codes 511, 512) | 0.26, 0.27 | 0.01, 0.05 |
+| settle_us | 0.90 | 0.80 |
+| inl_lsb | 0.30 | 0.17 |
+| dnl_lsb | 0.16 | 0.18 |
+| inl_untrimmed_lsb | 1.12 | 1.26 |
+| dnl_untrimmed_lsb | 1.18 | 0.83 |
+| worst repeat of the settled codes by the DC points (LSB) | 0.0013 | 0.0009 |
+| run_minutes | 4.8 | 4.5 |
 
-## Corners
+A run before it rebuilt the zero-trim transfer from the trimmed sweep and one DC point at each MSB carry, as the plan allows, and gave the same untrimmed INL and DNL within 0.002 LSB. Once the DC deck took seconds, the bench went back to sweeping the zero-trim transfer in full.
 
-The clean-clone CI run reached the end of the transient at every corner and sample. cal_done came at 244 cycles everywhere. The step error at codes 511 and 512 was 0.77 and 0.49 LSB (ff_cold sample 1) at best, and 4.02 and 2.98 LSB (tt sample 2) at worst. The settling figure came out as 3.90 us at every corner. That is the time at which VOUT last left a 0.5 LSB band around its mean over the last 0.5 us of the hold, close to the end of the window, so it reflects ripple or slow drift late in the hold rather than the step response. The two have not been separated yet.
+## Calibration threshold drift: device bypass
 
-## DC sweep does not converge
+The first whole-DAC runs put codes 511 and 512 2.5 to 4.0 LSB above the line through codes 0 and 1023. The level that each cell was trimmed to fell by about 1.8 LSB from cell 0 to cell 14, and since the cells are trimmed in thermometer order this ramp became a bow.
 
-The second deck sweeps all 1024 codes with one .dc. With ideal stand-in amplifiers in a scratch copy it took 55 s. With the transistor op-amps nearly every code needs gmin stepping, about 4 s a code. Replacing the op-amp by a stand-in in a scratch copy removed the gmin stepping, and replacing the bias cell did not. Lower reltol, the Sparse solver, a larger gmin, a larger abstol, and a static comparator state (clock low, az low, or sample low) did not help either. The op-amp's DC convergence in this deck is the open item. The sweep is bounded at 600 s, so a dac run that reaches it fails, and the inl, dnl and linked rows stay pending.
+- Cause: the transient set `.options bypass=1`. ngspice then skips the evaluation of devices whose terminals look settled, and with it some of their charge, so the 10 pF held sample fell by about 2 uV every clock cycle. The check that the DC points repeat the settled transient codes could not see this, because both decks used the trims that the drifting search had chosen.
+- Fix: bypass stays off in the transient. The step error at tt fell to 0.27 LSB at worst.
 
-## Transient run time
+## Latch kick on VOUT
 
-ngspice sets trtol to 1 once XSPICE devices are present. On a 3 us piece of the transient, xtrtol=7 cut the time points from 4800 to 2585, and bypass=1 then cut the analysis time from 61 s to 38 s. With both, the 51 us transient took about 14.5 minutes at tt with two runs side by side.
+With the latch clocked on every cycle, each clock edge kicked VOUT by about 0.4 mV through the preamp's input pair, so the settling figure measured the kicks (3.90 us at every corner) rather than the step. The logic now parks the latch in reset outside the 75 decisions (see the logic notes), and the full-scale step settles to 0.5 LSB in 0.80 to 0.90 us at tt.
+
+## DC sweep
+
+- The first DC deck was stopped by a 600 s time-out of its own and no run printed INL or DNL. The time-out is gone, and the deck is bounded by ngspice's iteration counts and the bench's minutes.
+- Setting `gminsteps=10 srcsteps=10` to make those counts explicit replaced ngspice's dynamic gmin and source stepping by the fixed-step methods, and the first sweep failed at code 1. Both options were removed again.
+- The sign-off start-up file runs ngspice in HSPICE compatibility mode (`ngbehavior=hsa`). In that mode a plain `.dc` solves every point from scratch, so each code needed gmin stepping and took 1 to 4 s. A sweep over a dummy source that changed nothing still needed gmin stepping at every point. With an event-driven instance in the circuit ngspice takes its XSPICE sweep, which starts each point from the last solution, so the deck carries one adc_bridge for that purpose.
+- Even then the full dac_core needed about 130 Newton iterations a code. The DC deck now holds dac_path alone (array, both amplifiers, Rf and bias) with its gate lines driven from the swept code. Over codes 449 to 469 at tt it gave the same VOUT as dac_core within 1 nV, in about 5 iterations a code, and the 1024 codes take a few seconds.

@@ -1,6 +1,6 @@
 # Logic co-simulation wrapper
 
-The calibration logic runs in ngspice through d_cosim on a Verilator build of `dac_ctrl_cosim`. SPICE sees one 14-bit input vector and one 101-bit output vector. The bit order is in the tables below, most significant bit first, which is the order of the nodes on the d_cosim instance line.
+The calibration logic runs in ngspice through d_cosim on a Verilator build of `dac_ctrl_cosim`. SPICE sees one 14-bit input vector and one 102-bit output vector. The bit order is in the tables below, most significant bit first, which is the order of the nodes on the d_cosim instance line.
 
 | Input position | Signal |
 |---|---|
@@ -12,20 +12,27 @@ The calibration logic runs in ngspice through d_cosim on a Verilator build of `d
 
 | Output position | Signal |
 |---|---|
-| 0 | cal_done |
-| 1 | az |
-| 2 | sample |
-| 3 | half |
-| 4 to 78 | trim[74] to trim[0] |
-| 79 | extra |
-| 80 to 85 | lsb[5] to lsb[0] |
-| 86 to 100 | msb[14] to msb[0] |
+| 0 | strobe |
+| 1 | cal_done |
+| 2 | az |
+| 3 | sample |
+| 4 | half |
+| 5 to 79 | trim[74] to trim[0] |
+| 80 | extra |
+| 81 to 86 | lsb[5] to lsb[0] |
+| 87 to 101 | msb[14] to msb[0] |
+
+## Latch strobe
+
+The latch is clocked by strobe, which is clk OR park. park is a flop on the rising clock edge that is low only in the last cycle of each decision, so the latch fires once a decision, 75 times in a calibration, on the falling edge before the edge that reads cmp. It rests in reset in the reference phase, at the az release and from cal_done on, and a new reset starts from there again. park changes only while clk is high, so strobe has no glitch. The drivers cell buffers strobe, sample and az with inverter pairs before they reach the latch, the sampler and the preamp.
+
+We first clocked the latch from clk on every cycle. Each reset then kicked VOUT through the preamp's input pair, about 0.4 mV at every clock edge after calibration, and the latch's regeneration took about 80 of the 95 time points of each clock cycle in the dac transient. A scratch copy of the deck at tt with the latch held in reset ran the first 6 us in 16 s of analysis time instead of 64 s.
 
 ## Wide output port
 
-We first gave the wrapper a single `dout[100:0]` port. That build fails in the shim that the ngspice vlnggen script compiles, because the shim only handles ports that Verilator stores as one integer. A port wider than 64 bits becomes `VL_OUTW` with an extra argument and the shim does not compile, and a port of 33 to 64 bits compiles but loses its upper bits, since the shim shifts an `int` (a 40-bit test port read bit 39 as low while it was high).
+We first gave the wrapper a single wide `dout` port. That build fails in the shim that the ngspice vlnggen script compiles, because the shim only handles ports that Verilator stores as one integer. A port wider than 64 bits becomes `VL_OUTW` with an extra argument and the shim does not compile, and a port of 33 to 64 bits compiles but loses its upper bits, since the shim shifts an `int` (a 40-bit test port read bit 39 as low while it was high).
 
-The wrapper therefore splits `dout` into four ports of 26, 25, 25 and 25 bits. Verilator lists the ports in its header grouped by C type, so ports of mixed widths come out reordered. Every slice is between 17 and 32 bits, so all four are of one type and keep their declaration order, and the flat vector seen by ngspice is still `dout[100:0]`. The build script compares the generated port lists with the expected ones and stops if they differ. With a 5-bit last slice, the check fails as intended because that slice moves to the front of the output vector.
+The wrapper therefore splits `dout` into four ports of 27, 25, 25 and 25 bits. Verilator lists the ports in its header grouped by C type, so ports of mixed widths come out reordered. Every slice is between 17 and 32 bits, so all four are of one type and keep their declaration order, and the flat vector seen by ngspice is still `dout[100:0]`. The build script compares the generated port lists with the expected ones and stops if they differ. With a 5-bit last slice, the check fails as intended because that slice moves to the front of the output vector.
 
 ## Build notes
 
