@@ -64,3 +64,63 @@ The plan was reviewed before design work against the requirements alone. Each fi
      - the dac bench prints run_minutes; CI's recorded duration
 
 The reviewers also checked and found sound the unit currents and resistances, the constant array current of 1084 LSB, the trim range and half step, the reference code equal to an MSB cell, full-scale settling, the 20 Ohm VREF source as a gain error only, the nfet switches at ss_cold, the sampler pedestal absorbed by the offset storage, the make-before-break reasoning, the locked bench and figure names, and the mismatch seeds.
+
+Changes after the first landing
+-------------------------------
+
+The first landing was read again as a design review, with runs on copies of its decks at tt. Findings 11, 12, 14 and 15 came from those runs, finding 13 came up while the plan was being corrected, and findings 16 to 19 came from a further reading of the corrected plan against the specification. The plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - With device bypass on, the 10 pF held sample lost about 2 uV a cycle at tt, so later cells were trimmed to a lower level and codes 511 and 512 lay 3.3 and 4.0 LSB off the endpoint line. The same deck without bypass gave 0.04 to 0.12 LSB.
+     - serious
+     - every whole-DAC transient runs with bypass off
+     - function_typical and function rows; the droop of the held sample printed by the dac bench (not built yet)
+   * - 12
+     - A latch clocked on every cycle after calibration kicks VOUT through the preamp input pair at every clock edge, 1.6 to 2.0 LSB peak to peak, so no settling figure can be met and VOUT carries a 10 MHz spur.
+     - serious
+     - the logic parks the latch in reset from cal_done on, with sample and az low
+     - settling row; the peak-to-peak VOUT over the end of each hold printed by the dac bench (not built yet)
+   * - 13
+     - A strobe made as a registered copy of the clock can toggle only every second cycle, which breaks the 4, 3, 3, 3, 2 decision schedule.
+     - serious
+     - strobe is combinational, clk OR a flop output that changes only while clk is high
+     - cal_time row; the logic testbench (not built yet)
+   * - 14
+     - The DC deck's own 600 s time-out stopped every dac run in its second sweep of 1024 codes, so no INL or DNL was printed.
+     - serious
+     - the DC deck is bounded by ngspice's iteration counts and the bench's minutes
+     - inl and dnl rows printed at every corner and sample
+   * - 15
+     - At ff and 85 C the preamp's second stage leaves saturation and its gain falls to 6.3, so cal_noise reads 409 uV.
+     - serious
+     - preamp gain of at least 40 dB at fast and hot at both supply ends
+     - cal_noise row at every corner; the crossings runs (not built yet)
+   * - 16
+     - With strobe = clk OR cal_done the latch still fires every cycle during the search, and its reset kick 50 ns before a counted strobe leaves 0.14 LSB, a common offset of about 0.53 LSB of DNL at every carry.
+     - serious
+     - park is low only in the last cycle of each decision, so the latch fires 75 times and its reset kick coincides with the next trial change
+     - dnl rows; trimstep bench; the logic testbench (not built yet)
+   * - 17
+     - Eight dac runs of a 7.6 minute transient and two 5.4 minute DC sweeps, with the power transient beside them, take about 25 minutes of CI on 8 cores before layout and faults.
+     - serious
+     - reset release at 7 us, codes held 2.5 us, the latch parked outside its 75 decisions, and a DC deck of the array and amplifiers alone that starts each code from the last solution
+     - the dac bench's printed run_minutes; CI's duration
+   * - 18
+     - strobe, sample and az reached the latch, sampler and preamp straight from the co-simulation bridges, so the latch kick and switch injection depended on a bridge edge chosen by the bench.
+     - serious
+     - the drivers cell buffers strobe, sample and az with inverter pairs
+     - dac, trimstep and calnoise benches through the drivers
+   * - 19
+     - The INL budget had no line for droop of the held sample. At 25 uV over the search the bow is 0.17 to 0.22 LSB.
+     - minor
+     - a budget line of 0.22 LSB and a droop limit of 25 uV over the search
+     - the droop of the held sample printed by the dac bench (not built yet)

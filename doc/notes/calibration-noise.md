@@ -12,4 +12,4 @@ The first run gave 100.8 uV at tt (`signoff sim signoff/dacsteercal.toml calnois
 
 What is left is mostly the white noise of the op-amp input pair, Rf and the preamp's first stage, each near the plan's 7 nV/rtHz or above it (the op-amp measured 9.0 nV/rtHz at tt), integrated over the preamp's noise bandwidth.
 
-The clean-clone CI run gave 48.5 uV at best and 408.9 uV at ff_cold, the worst corner. The ff_cold figure has not been broken down yet.
+A whole `signoff run signoff/dacsteercal.toml` gave 61.3 uV at tt, 48.5 uV at both slow corners and 408.9 uV at ff_cold, all moved to 85 C. At ff_cold the bench reads a preamp gain of 6.3 against 122 at tt, so one decision referred to VOUT is 289 uV. This is the preamp's second stage out of saturation at fast and hot (see the comparator notes), not the amplifiers' white noise. The row stays pending.
