@@ -38,3 +38,7 @@ With the latch clocked on every cycle, each clock edge kicked VOUT by about 0.4 
 - Setting `gminsteps=10 srcsteps=10` to make those counts explicit replaced ngspice's dynamic gmin and source stepping by the fixed-step methods, and the first sweep failed at code 1. Both options were removed again.
 - The sign-off start-up file runs ngspice in HSPICE compatibility mode (`ngbehavior=hsa`). In that mode a plain `.dc` solves every point from scratch, so each code needed gmin stepping and took 1 to 4 s. A sweep over a dummy source that changed nothing still needed gmin stepping at every point. With an event-driven instance in the circuit ngspice takes its XSPICE sweep, which starts each point from the last solution, so the deck carries one adc_bridge for that purpose.
 - Even then the full dac_core needed about 130 Newton iterations a code. The DC deck now holds dac_path alone (array, both amplifiers, Rf and bias) with its gate lines driven from the swept code. Over codes 449 to 469 at tt it gave the same VOUT as dac_core within 1 nV, in about 5 iterations a code, and the 1024 codes take a few seconds.
+
+## Corners
+
+The clean-clone run of .ci/run (schematic netlists, four corners, samples 1 and 2) met every dac row. cal_done came at 244 cycles everywhere. The worst INL was 0.30 LSB (tt, sample 1), the worst DNL 0.22 LSB and the longest settling 1.32 us (both ss_cold, sample 1), and the worst step error at codes 511 and 512 was 0.27 LSB (tt, sample 1). Each of the eight runs took 5.6 to 6.5 minutes with the other benches running beside them.

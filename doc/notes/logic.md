@@ -24,7 +24,7 @@ The calibration logic runs in ngspice through d_cosim on a Verilator build of `d
 
 ## Latch strobe
 
-The latch is clocked by strobe, which is clk OR park. park is a flop on the rising clock edge that is low only in the last cycle of each decision, so the latch fires once a decision, 75 times in a calibration, on the falling edge before the edge that reads cmp. It rests in reset in the reference phase, at the az release and from cal_done on, and a new reset starts from there again. park changes only while clk is high, so strobe has no glitch. The drivers cell buffers strobe, sample and az with inverter pairs before they reach the latch, the sampler and the preamp.
+The latch is clocked by strobe, which is clk OR park. park is a flop on the rising clock edge that is low only in the last cycle of each decision, so the latch fires once a decision, 75 times in a calibration, on the falling edge before the edge that reads cmp. It rests in reset in the reference phase, at the az release and from cal_done on, and a new reset starts a new calibration from the reference phase. park changes only while clk is high, so strobe has no glitch. A scratch Icarus run of dac_ctrl with a random cmp counted 75 falling edges of strobe before cal_done, none in the 50 cycles after it, and no rise of strobe while clk was low. The logic's own testbench is not built yet. The drivers cell buffers strobe, sample and az with inverter pairs before they reach the latch, the sampler and the preamp.
 
 We first clocked the latch from clk on every cycle. Each reset then kicked VOUT through the preamp's input pair, about 0.4 mV at every clock edge after calibration, and the latch's regeneration took about 80 of the 95 time points of each clock cycle in the dac transient. A scratch copy of the deck at tt with the latch held in reset ran the first 6 us in 16 s of analysis time instead of 64 s.
 
