@@ -1,6 +1,6 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim sim test signoff unit results clean
+.PHONY: all netlists cosim sim test signoff unit results crossings clean
 
 all: netlists cosim
 
@@ -27,3 +27,7 @@ results:
 
 clean:
 	rm -rf build spec
+
+# Outside CI: each block's shortest bench at the crossings of the ranges
+crossings: all
+	tclsh tools/crossings.tcl

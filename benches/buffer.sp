@@ -1,14 +1,20 @@
 dummy-node buffer loop gain
 
-* The buffer holds DUM at VCM. A Middlebrook probe (vprobe and iprobe, both zero
-* at DC) sits between the output and the inverting input.
-.subckt buffer_core vdd vss vcm dum
-xbias vdd vss ib_amp ib_buf ib_pre bias
-xload_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-xbuf vcm inn dum ib_buf vdd vss opamp
-* estimated DUM bus capacitance
-cbus dum vss 2p
+* The buffer holds DUM at VCM. One copy of the whole core for each array
+* state, with a Middlebrook probe (vprobe and iprobe, both zero at DC) between
+* DUM and the buffer's inverting input. Every MSB line takes the level msb,
+* every LSB line the level lsb, each trim is 10000 with the half step on, and
+* the comparator is parked.
+.include spice/dac_core.spice
+
+.subckt buffer_core vdd vss vref vcm dum msb lsb
+xcore vdd vss vref vcm out vdd
++ msb msb msb msb msb msb msb msb msb msb msb msb msb msb msb
++ lsb lsb lsb lsb lsb lsb
++ vss
++ vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss
++ vdd vss vss cmp sum sum dum inn dac_core
+cload out vss 5p
 vprobe inn dum 0 ac 0
 iprobe 0 inn 0 ac 0
 .ends
@@ -18,40 +24,22 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 2
 
 * CODE 0
-* All 1084 LSB go to DUM: 17 strips of 64 LSB, about 1.84 kOhm to VREF.
+* All 1084 LSB go to DUM.
 vref_z vref_z_src 0 {vref}
 rref_z vref_z_src vref_z 20
 cref_z vref_z 0 100p
 vcm_z vcm_z_src 0 {vcm}
 rcm_z vcm_z_src vcm_z 1k
-xz vdd 0 vcm_z dum_z buffer_core
-xa1 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa2 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa3 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa4 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa5 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa6 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa7 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa8 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa9 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa10 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa11 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa12 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa13 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa14 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa15 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa16 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa17 dum_z vref_z 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xz vdd 0 vref_z vcm_z dum_z 0 0 buffer_core
 
 * FULL SCALE
-* 61 LSB are left on DUM, about 33 kOhm to VREF.
+* The extra unit and the trim terminations are left on DUM.
 vref_f vref_f_src 0 {vref}
 rref_f vref_f_src vref_f 20
 cref_f vref_f 0 100p
 vcm_f vcm_f_src 0 {vcm}
 rcm_f vcm_f_src vcm_f 1k
-xf vdd 0 vcm_f dum_f buffer_core
-xb1 dum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=32.0 mult=1 m=1
+xf vdd 0 vref_f vcm_f dum_f vdd vdd buffer_core
 
 .control
 save v(dum_z) v(dum_f) v(xz.inn) v(xf.inn) i(v.xz.vprobe) i(v.xf.vprobe)

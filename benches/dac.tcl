@@ -86,7 +86,7 @@ proc measured {text name} {
 # The dac_core port order, with bracket-free node names for the bridges
 proc core_nodes {} {
     return [concat vdd 0 vref vcm vout strobe [bus msb 14] [bus lsb 5] extra \
-        [bus trim 74] half sample az cmp]
+        [bus trim 74] half sample az cmp sum sum dum dum]
 }
 
 proc wrap {words} {
@@ -173,6 +173,18 @@ foreach node [bus trim 74] {
 }
 lappend measures "meas tran v_half find v(half) at=$trim_read"
 
+# HELD SAMPLE
+# az falls for the last time at its release, and strobe for the last time at
+# the last decision. Both ends are read where VOUT sits at the held level, so
+# the preamp's input coupling is the same at both.
+set half_vdd [expr {$vdd / 2}]
+lappend measures "meas tran t_az when v(az)=$half_vdd fall=last" \
+    "meas tran t_last when v(strobe)=$half_vdd fall=last" \
+    "let t_hold_first = t_az + 50e-9" \
+    "let t_hold_last = t_last - 2e-9" \
+    "meas tran hold_first find v(xdac.hold) at=\$&t_hold_first" \
+    "meas tran hold_last find v(xdac.hold) at=\$&t_hold_last"
+
 # ngspice cuts trtol to 1 once XSPICE devices are present, which doubles the
 # time points, so xtrtol puts it back to 7. Bypass stays off: skipped device
 # evaluations leak charge from the held sample, about 2 uV a cycle, and the
@@ -188,7 +200,7 @@ set tran_deck [join [list \
     $logic \
     "xdac [wrap [core_nodes]] dac_core" \
     ".control" \
-    "save v(vout) v(cal_done) v(half) i(vsup) i(vref_src) [join [lmap node [bus trim 74] {string cat "v(" $node ")"}] { }]" \
+    "save v(vout) v(cal_done) v(half) v(az) v(strobe) v(xdac.hold) i(vsup) i(vref_src) [join [lmap node [bus trim 74] {string cat "v(" $node ")"}] { }]" \
     "tran 2n $stop 0 20n" \
     [join $measures \n] \
     "linearize v(vout)" \
@@ -239,7 +251,8 @@ set step_edge [lindex $load_edges 1]
 set window_end [expr {$step_edge + $hold - 50e-9}]
 set last_out {}
 set samples 0
-foreach line [split [read_file [file join $dir vout.txt]] \n] {
+set vout_lines [split [read_file [file join $dir vout.txt]] \n]
+foreach line $vout_lines {
     if {[llength $line] != 2} continue
     lassign $line time volts
     if {$time < $step_edge || $time > $window_end} continue
@@ -256,6 +269,27 @@ if {$last_out eq ""} {
 }
 set settle_us [expr {($last_out - $step_edge) * 1e6}]
 
+# RIPPLE AT EACH HOLD
+# Peak to peak over the window that gives the settled value.
+set ripple {}
+foreach edge $load_edges {
+    set end [expr {$edge + $hold - 50e-9}]
+    set low Inf
+    set high -Inf
+    foreach line $vout_lines {
+        if {[llength $line] != 2} continue
+        lassign $line time volts
+        if {$time < $end - 0.5e-6 || $time > $end} continue
+        set low [expr {min($low, $volts)}]
+        set high [expr {max($high, $volts)}]
+    }
+    if {$low == Inf} {
+        fail "no VOUT points in the last 0.5 us of the hold after [format %.2f [expr {$edge * 1e6}]] us"
+    }
+    lappend ripple [expr {($high - $low) / $lsb}]
+}
+set hold_droop_uv [expr {abs([measured $tran hold_last] - [measured $tran hold_first]) * 1e6}]
+
 # TRANSIENT FIGURES
 puts "cal_cycles = $cal_cycles"
 for {set cell 0} {$cell < 15} {incr cell} {
@@ -270,6 +304,10 @@ foreach code {511 512} {
     puts [format "step_error_lsb = %.4f" $error]
 }
 puts [format "settle_us = %.3f" $settle_us]
+foreach value $ripple {
+    puts [format "vout_ripple_lsb = %.3g" $value]
+}
+puts [format "hold_droop_uv = %.2f" $hold_droop_uv]
 flush stdout
 
 # DECK 2: DC POINTS OF ALL 1024 CODES
@@ -338,6 +376,7 @@ proc path_nodes {} {
         lappend nodes {*}[bus $name 5]
     }
     lappend nodes extrap extran {*}[bus trimp 74] {*}[bus trimn 74] halfp halfn
+    lappend nodes sum sum dum dum
     return $nodes
 }
 

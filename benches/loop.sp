@@ -1,17 +1,20 @@
 loop gain and open-loop gain of the output op-amp
 
-* One copy of the loop for each array state. A Middlebrook probe (vprobe and
-* iprobe, both zero at DC) sits between SUM and the inverting input.
-.subckt loop_core vdd vss vref vcm out sum
-vamp vdd vamp 0
-xbias vdd vss ib_amp ib_buf ib_pre bias
-xload_buf ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-xload_pre ib_pre ib_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-xamp vcm inn out ib_amp vamp vss opamp
-xrf out sum vss sky130_fd_pr__res_high_po_1p41 L=7.29 mult=1 m=1
-* VOUT load, and the estimated SUM bus and switch capacitance
+.include spice/dac_core.spice
+
+* One copy of the whole core for each array state, with the drivers, the
+* sampler, the preamp and the parked latch on VOUT. A Middlebrook probe
+* (vprobe and iprobe, both zero at DC) sits between SUM and the inverting
+* input. Every MSB line takes the level msb, every LSB line the level lsb,
+* and each trim is 10000. The latch is parked with strobe high.
+.subckt loop_core vdd vss vref vcm out sum msb lsb extra half sample
+xcore vdd vss vref vcm out vdd
++ msb msb msb msb msb msb msb msb msb msb msb msb msb msb msb
++ lsb lsb lsb lsb lsb lsb
++ extra
++ vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss
++ half sample sample cmp sum inn dum dum dac_core
 cload out vss 5p
-cbus sum vss 1p
 vprobe inn sum 0 ac 0
 iprobe 0 inn 0 ac 0
 .ends
@@ -26,51 +29,31 @@ rref_z vref_z_src vref_z 20
 cref_z vref_z 0 100p
 vcm_z vcm_z_src 0 {vcm}
 rcm_z vcm_z_src vcm_z 1k
-xz vdd 0 vref_z vcm_z out_z sum_z loop_core
+xz vdd 0 vref_z vcm_z out_z sum_z 0 0 0 vdd 0 loop_core
 
 * FULL SCALE
-* 16 strips of 64 LSB stand for the array at code 1023 (about 1.95 kOhm to VREF).
 vref_f vref_f_src 0 {vref}
 rref_f vref_f_src vref_f 20
 cref_f vref_f 0 100p
 vcm_f vcm_f_src 0 {vcm}
 rcm_f vcm_f_src vcm_f 1k
-xf vdd 0 vref_f vcm_f out_f sum_f loop_core
-xa1 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa2 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa3 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa4 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa5 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa6 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa7 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa8 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa9 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa10 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa11 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa12 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa13 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa14 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa15 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xa16 sum_f vref_f 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
+xf vdd 0 vref_f vcm_f out_f sum_f vdd vdd 0 vdd 0 loop_core
 
 * SAMPLING AT THE REFERENCE CODE
-* Code 64 is one 64 LSB strip, and the hold capacitor hangs on VOUT through the switch.
+* All LSB legs and the extra unit, half step off, sampler and az closed.
 vref_s vref_s_src 0 {vref}
 rref_s vref_s_src vref_s 20
 cref_s vref_s 0 100p
 vcm_s vcm_s_src 0 {vcm}
 rcm_s vcm_s_src vcm_s 1k
-xs vdd 0 vref_s vcm_s out_s sum_s loop_core
-xa0 sum_s vref_s 0 sky130_fd_pr__res_high_po_0p35 L=30.47 mult=1 m=1
-xswitch out_s hold 0 sky130_fd_pr__res_high_po_1p41 L=7.48 mult=1 m=1
-xhold hold 0 sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7 MF=1 m=1
+xs vdd 0 vref_s vcm_s out_s sum_s 0 vdd vdd 0 vdd loop_core
 
 .control
-save v(out_z) v(out_f) v(out_s) v(sum_z) v(sum_f) v(sum_s) v(xz.inn) v(xf.inn) v(xs.inn) v(vdd) v(xz.xamp.tail)
-+ i(v.xz.vamp) i(v.xz.vprobe) i(v.xf.vprobe) i(v.xs.vprobe) @m.xz.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(out_z) v(out_f) v(out_s) v(sum_z) v(sum_f) v(sum_s) v(xz.inn) v(xf.inn) v(xs.inn) v(vdd) v(xz.xcore.xpath.xamp.tail)
++ i(v.xz.vprobe) i(v.xf.vprobe) i(v.xs.vprobe) @m.xz.xcore.xpath.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
-let vds_tail = v(vdd) - v(xz.xamp.tail)
-let vdsat_tail = abs(@m.xz.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vds_tail = v(vdd) - v(xz.xcore.xpath.xamp.tail)
+let vdsat_tail = abs(@m.xz.xcore.xpath.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom = vds_tail - vdsat_tail
 echo "tail_headroom_v = $&headroom"
 echo "vout at code 0, full scale, sampling: $&v(out_z) $&v(out_f) $&v(out_s)"
@@ -127,10 +110,5 @@ foreach state z f
   echo "gbw_mhz = $&gbw"
 end
 
-tran 10n 2u
-linearize i(v.xz.vamp)
-let samples = length(time)
-let idd = abs(mean(i(v.xz.vamp)[samples/2,samples-1]))*1e6
-echo "idd_ua = $&idd"
 .endc
 .end

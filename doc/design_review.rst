@@ -83,12 +83,12 @@ The first landing was read again as a design review, with runs on copies of its 
      - With device bypass on, the 10 pF held sample lost about 2 uV a cycle at tt, so later cells were trimmed to a lower level and codes 511 and 512 lay 3.3 and 4.0 LSB off the endpoint line. The same deck without bypass gave 0.04 to 0.12 LSB.
      - serious
      - every whole-DAC transient runs with bypass off
-     - function_typical and function rows; the droop of the held sample printed by the dac bench (not built yet)
+     - function_typical and function rows; hold_droop row (dac.hold_droop_uv, at most 25 uV from the az release to the last decision) at every corner and sample
    * - 12
      - A latch clocked on every cycle after calibration kicks VOUT through the preamp input pair at every clock edge, 1.6 to 2.0 LSB peak to peak, so no settling figure can be met and VOUT carries a 10 MHz spur.
      - serious
      - the logic parks the latch in reset from cal_done on, with sample and az low
-     - settling row; the peak-to-peak VOUT over the end of each hold printed by the dac bench (not built yet)
+     - settling row; vout_ripple row (dac.vout_ripple_lsb, at most 0.1 LSB over the last 0.5 us of each hold) at every corner and sample
    * - 13
      - A strobe made as a registered copy of the clock can toggle only every second cycle, which breaks the 4, 3, 3, 3, 2 decision schedule.
      - serious
@@ -123,4 +123,4 @@ The first landing was read again as a design review, with runs on copies of its 
      - The INL budget had no line for droop of the held sample. At 25 uV over the search the bow is 0.17 to 0.22 LSB.
      - minor
      - a budget line of 0.22 LSB and a droop limit of 25 uV over the search
-     - the droop of the held sample printed by the dac bench (not built yet)
+     - hold_droop row at every corner and sample

@@ -22,18 +22,20 @@
 + trimn[24] trimn[23] trimn[22] trimn[21] trimn[20] trimn[19] trimn[18] trimn[17] trimn[16] trimn[15]
 + trimn[14] trimn[13] trimn[12] trimn[11] trimn[10] trimn[9] trimn[8] trimn[7] trimn[6] trimn[5]
 + trimn[4] trimn[3] trimn[2] trimn[1] trimn[0]
-+ halfp halfn
++ halfp halfn sum inn_amp dum inn_buf
 
 * BIAS
 xbias vdd vss ib_amp ib_buf ib_pre bias
 
 * OUTPUT AMPLIFIER
-* Rf and the inverting input both tap the centre of the SUM bus.
-xamp vcm sum vout ib_amp vdd vss opamp
+* Rf and the inverting input both tap the centre of the SUM bus. Both
+* inverting inputs are ports of their own, which the level above joins to SUM
+* and DUM, so that a loop bench can open each loop with a probe.
+xamp vcm inn_amp vout ib_amp vdd vss opamp
 xrf vout sum vss sky130_fd_pr__res_high_po_2p85 l=15.92 mult=1
 
 * DUMMY-NODE BUFFER
-xbuf vcm dum dum ib_buf vdd vss opamp
+xbuf vcm inn_buf dum ib_buf vdd vss opamp
 
 * ARRAY
 xmsb vref sum dum
@@ -81,7 +83,7 @@ cw_vcm vcm vss 200f
 + trim[24] trim[23] trim[22] trim[21] trim[20] trim[19] trim[18] trim[17] trim[16] trim[15]
 + trim[14] trim[13] trim[12] trim[11] trim[10] trim[9] trim[8] trim[7] trim[6] trim[5]
 + trim[4] trim[3] trim[2] trim[1] trim[0]
-+ half sample az cmp
++ half sample az cmp sum inn_amp dum inn_buf
 
 * SIGNAL PATH
 xpath vdd vss vref vcm vout ib_pre
@@ -108,7 +110,7 @@ xpath vdd vss vref vcm vout ib_pre
 + trimn[24] trimn[23] trimn[22] trimn[21] trimn[20] trimn[19] trimn[18] trimn[17] trimn[16] trimn[15]
 + trimn[14] trimn[13] trimn[12] trimn[11] trimn[10] trimn[9] trimn[8] trimn[7] trimn[6] trimn[5]
 + trimn[4] trimn[3] trimn[2] trimn[1] trimn[0]
-+ halfp halfn dac_path
++ halfp halfn sum inn_amp dum inn_buf dac_path
 
 * DRIVERS
 xdrv vdd vss

@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+# CROSSINGS
+# Process, supply and temperature at the ends of the specification's ranges,
+# with the resistors and capacitors against the transistors.
+set crossings {
+    ss_cold_rc_low    {process ss vdd 1.62 temp -40 res low  cap low}
+    ff_hot_low_supply {process ff vdd 1.62 temp 85  res high cap high}
+    ff_hot_rc_low     {process ff vdd 1.98 temp 85  res low  cap low}
+}
+
+# SHORTEST BENCH OF EACH BLOCK
+# configuration, bench, blocks that it stands for
+set benches {
+    dacsteercal bias       {bias}
+    dacsteercal loop       {opamp as output amplifier}
+    dacsteercal buffer     {opamp as DUM buffer}
+    dacsteercal comparator {sampler preamp latch}
+    dacsteercal trimstep   {drivers lsb_legs, preamp settling}
+    dacsteercal calnoise   {comparator and output amplifier noise}
+    msb_array   msb        {msb_array}
+}
+set jobs 6
+if {[llength $argv]} {
+    set jobs [lindex $argv 0]
+}
+
+set outdir [file join $root build crossings]
+file delete -force $outdir
+file mkdir $outdir
+
+# One configuration for each crossing and project configuration, so that
+# every run has its own folder under build/signoff.
+proc write_config {config crossing settings} {
+    global outdir
+    set path [file join $outdir $config-$crossing.toml]
+    set channel [open $path w]
+    puts $channel "include = \"signoff/$config.toml\""
+    puts $channel "name = \"crossings-$config-$crossing\""
+    puts $channel ""
+    puts $channel {[[corner]]}
+    puts $channel "name = \"$crossing\""
+    dict for {key value} $settings {
+        if {$key in {process res cap}} {
+            puts $channel "$key = \"$value\""
+        } else {
+            puts $channel "$key = $value"
+        }
+    }
+    puts $channel {params = {vcm = 0.6, vref = 0.1}}
+    close $channel
+    return $path
+}
+
+set queue {}
+foreach {crossing settings} $crossings {
+    foreach {config bench blocks} $benches {
+        set path [write_config $config $crossing $settings]
+        lappend queue [list $path $bench $crossing]
+    }
+}
+
+# RUN POOL
+set running 0
+set failed {}
+array set output {}
+
+proc start_next {} {
+    global queue running outdir output
+    if {![llength $queue]} return
+    set queue [lassign $queue job]
+    lassign $job path bench crossing
+    set key $bench/$crossing
+    set output($key) ""
+    set channel [open "|signoff sim $path $bench --corner $crossing 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $key]
+    incr running
+}
+
+proc collect {channel key} {
+    global output running failed done outdir
+    append output($key) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failed $key
+    }
+    set log [open [file join $outdir [string map {/ _} $key].log] w]
+    puts -nonewline $log $output($key)
+    close $log
+    puts "crossings: $key finished"
+    incr running -1
+    start_next
+    if {$running == 0} {
+        set done 1
+    }
+}
+
+for {set slot 0} {$slot < $jobs} {incr slot} {
+    start_next
+}
+vwait done
+
+# SUMMARY
+# The rows as signoff judged them, and every figure line it printed.
+set missed 0
+set summary {}
+foreach {crossing settings} $crossings {
+    lappend summary "## $crossing ($settings)" ""
+    foreach {config bench blocks} $benches {
+        set key $bench/$crossing
+        lappend summary "### $bench ($blocks)" "" \
+            "signoff sim build/crossings/$config-$crossing.toml $bench --corner $crossing" ""
+        foreach line [split $output($key) \n] {
+            if {[string match "row *" $line] || [string match "$bench *: *" $line]} {
+                lappend summary "    $line"
+            }
+            if {[regexp {^row [a-z_]+, (missed|failed)} $line]} {
+                incr missed
+            }
+        }
+        if {$key in $failed} {
+            lappend summary "    the run failed, see build/crossings/[string map {/ _} $key].log"
+        }
+        lappend summary ""
+    }
+}
+set channel [open [file join $outdir summary.md] w]
+puts $channel [join $summary \n]
+close $channel
+puts [join $summary \n]
+puts "crossings: [llength $failed] runs failed, $missed rows missed"
+exit [expr {[llength $failed] || $missed ? 1 : 0}]

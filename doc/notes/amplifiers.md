@@ -38,6 +38,19 @@ Figures from hand decks with the same models and netlists:
 
 Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA, and a full-scale GBW of 5.66 MHz at both slow corners against 6 MHz. Mismatch samples, offset and the dac-level settling were not run.
 
+## Loops on the whole core
+
+The loop and buffer benches first loaded the amplifiers with res_high_po strips standing in for the array, a strip and a 10 pF MIM for the sampler, and an estimated SUM capacitance. They now instantiate dac_core, with the drivers, both arrays, the sampler, the preamp and the parked latch, so the amplifiers see the array that is simulated everywhere else and the preamp's input capacitance on VOUT. dac_path brings the inverting inputs of both amplifiers out as ports of their own (inn_amp and inn_buf), which dac_core joins to SUM and DUM, and the benches put the Middlebrook probe between them. The amplifier's own supply current is no longer printed by the loop bench, since the core shares one supply; the power bench counts it.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| loop pm_deg (code 0, full scale, sampling) | 68.0, 109.1, 70.6 | 69.2 min | 67.4 min | 67.4 min |
+| loop gain_db (code 0, full scale) | 89.1, 76.0 | 90.8, 76.1 | 87.9, 72.5 | 91.0, 77.1 |
+| loop gbw_mhz (code 0, full scale) | 9.21, 7.83 | 6.52, 5.64 | 6.90, 5.64 | 12.8, 11.0 |
+| buffer pm_deg (code 0, full scale) | 112.0, 118.7 | | | 108.7, 113.0 |
+
+Runs: `signoff sim signoff/dacsteercal.toml loop --corner C` and `... buffer --corner C`, schematic netlists. The phase margin at code 0 fell by about 6 degrees against the stand-in loads, mostly from the preamp's input capacitance on VOUT.
+
 ## Design failures
 
 - The loop was first broken with a large inductor and capacitor at the inverting input. The transient that takes the idle current then ran for more than 5 minutes without finishing, because every loop was open in the transient too. The benches now use a Middlebrook probe whose sources are zero at DC and in the transient.
