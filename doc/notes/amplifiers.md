@@ -49,7 +49,7 @@ The loop and buffer benches first loaded the amplifiers with res_high_po strips 
 | loop gbw_mhz (code 0, full scale) | 9.21, 7.83 | 6.52, 5.64 | 6.90, 5.64 | 12.8, 11.0 |
 | buffer pm_deg (code 0, full scale) | 112.0, 118.7 | | | 108.7, 113.0 |
 
-Runs: `signoff sim signoff/dacsteercal.toml loop --corner C` and `... buffer --corner C`, schematic netlists. The phase margin at code 0 fell by about 6 degrees against the stand-in loads, mostly from the preamp's input capacitance on VOUT.
+Runs: `signoff sim signoff/dacsteercal.toml loop --corner C` and `... buffer --corner C`, schematic netlists. The phase margin at code 0 fell by about 6 degrees against the stand-in loads. We did not separate the shares of the preamp, the drivers and the array.
 
 ## Design failures
 
