@@ -65,11 +65,13 @@ foreach ramp fast slow
   if start < 0
     let start = 0
   end
+  * A cell that never comes up is given the whole window after the ramp, a
+  * lower bound, so that the row fails on a figure.
   if bad > 0
-    echo "start_us = failed"
-  else
-    echo "start_us = $&start"
+    let start = (time[last] - tramp)*1e6
+    echo "bias did not start on the $ramp ramp"
   end
+  echo "start_us = $&start"
 end
 
 let isupply_ua = -mean(i(vsup_fast)[samples-250,last])*1e6

@@ -34,7 +34,7 @@ Figures from hand decks with the same models and netlists:
 - Output swing, taken where the error at SUM reaches 1 mV with Rf in the loop and a test current on SUM: down to 0.53 V at tt and 0.554 V at ss_cold (sinking about 25 uA). Upwards the error stays below 1 mV to 1.40 V at ss_hot and 1.48 V at ss_cold, and over the whole sweep (0.45 mA) at tt and ff_cold.
 - A 10 mV step on VCM at code 0 overshoots by 1.3% at tt and ff_cold. The buffer, loaded by 1.84 kOhm and 2 pF, does not overshoot.
 - The bias sinks give 5.06 uA with 1.3 V on their outputs and 4.84 uA with 0.3 V at tt. The benches load them with lvt diodes, as in the op-amp.
-- With the kick device removed, the bias bench prints start_us = failed, since the cell stays at 20 pA.
+- With the kick device removed, the cell stays at 20 pA. The bias bench then prints the whole window after each ramp as start_us (123 us and 24 us, lower bounds), so the row fails on a figure.
 
 Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA, and a full-scale GBW of 5.66 MHz at both slow corners against 6 MHz. Mismatch samples, offset and the dac-level settling were not run.
 
