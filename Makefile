@@ -1,8 +1,8 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim sim test signoff unit results clean
+.PHONY: all netlists cosim layout sim test signoff unit results clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists:
 	tclsh tools/netlist.tcl
@@ -10,17 +10,33 @@ netlists:
 cosim:
 	tclsh tools/build_cosim.tcl
 
+# MSB ARRAY LAYOUT
+# Magic paints build/layout/msb_array.gds and fails on a bus above 1 Ohm.
+# doc/msb_array.png is generated from that GDS by KLayout (tools/layout_png.py).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/msb_array.tcl </dev/null > magic.log 2>&1; \
+		status=$$?; grep -E '^(array|block|gradient|bus)' magic.log; exit $$status
+	test -f build/layout/msb_array.gds
+	klayout -b -r tools/layout_png.py -rd gds=build/layout/msb_array.gds -rd props=$(LAYERS) -rd png=doc/msb_array.png
+
 sim: all
 	signoff sim $(CONFIG) dac --corner tt
 
+# The drawn array's own configuration runs first, so the last verdict printed is the DAC's.
 signoff: all
-	signoff run $(CONFIG)
+	signoff run signoff/msb_array.toml; layout=$$?; signoff run $(CONFIG); verdict=$$?; exit $$((verdict > layout ? verdict : layout))
 
 unit:
 	tclsh tests/all.tcl
 
 test: all
-	signoff run $(CONFIG); verdict=$$?; tclsh tests/all.tcl && exit $$verdict
+	signoff run signoff/msb_array.toml; layout=$$?; signoff run $(CONFIG); verdict=$$?; \
+		tclsh tests/all.tcl && exit $$((verdict > layout ? verdict : layout))
 
 results:
 	tclsh tools/results.tcl

@@ -38,16 +38,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 750 0 0 0 {name=RD2 L=32.53 model=res_high
 C {devices/lab_pin.sym} 750 -30 0 0 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l16 lab=vss}
-T {main-leg strips at both ends of the row, shorted to vss} 600 50 0 0 0.2 0.2 {}
-
-T {BUS WIRE LOADS (ESTIMATED)} 0 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 400 0 0 {name=CW1 m=1 value=600f}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l17 lab=sum}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 150 400 0 0 {name=CW2 m=1 value=600f}
-C {devices/lab_pin.sym} 150 370 0 0 {name=l19 lab=dum}
-C {devices/lab_pin.sym} 150 430 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} 300 400 0 0 {name=CW3 m=1 value=300f}
-C {devices/lab_pin.sym} 300 370 0 0 {name=l21 lab=vref}
-C {devices/lab_pin.sym} 300 430 0 0 {name=l22 lab=vss}
-T {wide centre-tapped buses across the 15-cell row} 0 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=RD3 L=501.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -30 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 900 30 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1050 0 0 0 {name=RD4 L=501.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1050 -30 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 1050 30 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1030 0 0 0 {name=l22 lab=vss}
+T {a main-leg strip and a ladder-length strip at each end of the row, shorted to vss; wire loads come from the extracted layout} 600 50 0 0 0.2 0.2 {}

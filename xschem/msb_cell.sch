@@ -152,29 +152,3 @@ C {devices/lab_pin.sym} 3000 270 0 0 {name=l93 lab=node6}
 C {devices/lab_pin.sym} 3000 330 0 0 {name=l94 lab=dum}
 C {devices/lab_pin.sym} 2980 300 0 0 {name=l95 lab=vss}
 T {termination: 0.125 LSB straight to dum} 2960 360 0 0 0.2 0.2 {}
-
-T {WIRE LOADS (ESTIMATED)} 0 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 900 0 0 {name=CW1 m=1 value=10f}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l96 lab=sw}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l97 lab=vss}
-C {devices/capa.sym} 150 900 0 0 {name=CW2 m=1 value=3f}
-C {devices/lab_pin.sym} 150 870 0 0 {name=l98 lab=node2}
-C {devices/lab_pin.sym} 150 930 0 0 {name=l99 lab=vss}
-C {devices/capa.sym} 300 900 0 0 {name=CW3 m=1 value=3f}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l100 lab=node3}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l101 lab=vss}
-C {devices/capa.sym} 450 900 0 0 {name=CW4 m=1 value=3f}
-C {devices/lab_pin.sym} 450 870 0 0 {name=l102 lab=node4}
-C {devices/lab_pin.sym} 450 930 0 0 {name=l103 lab=vss}
-C {devices/capa.sym} 600 900 0 0 {name=CW5 m=1 value=3f}
-C {devices/lab_pin.sym} 600 870 0 0 {name=l104 lab=node5}
-C {devices/lab_pin.sym} 600 930 0 0 {name=l105 lab=vss}
-C {devices/capa.sym} 750 900 0 0 {name=CW6 m=1 value=3f}
-C {devices/lab_pin.sym} 750 870 0 0 {name=l106 lab=node6}
-C {devices/lab_pin.sym} 750 930 0 0 {name=l107 lab=vss}
-C {devices/capa.sym} 900 900 0 0 {name=CW7 m=1 value=8f}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l108 lab=mp}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l109 lab=vss}
-C {devices/capa.sym} 1050 900 0 0 {name=CW8 m=1 value=8f}
-C {devices/lab_pin.sym} 1050 870 0 0 {name=l110 lab=mn}
-C {devices/lab_pin.sym} 1050 930 0 0 {name=l111 lab=vss}
