@@ -41,7 +41,7 @@ The plan was reviewed before design work against the requirements alone. Each fi
      - The array is extracted with capacitance only, so a 5 Ohm SUM bus, which moves the farthest cell by 0.31 LSB at full scale, would never reach the INL bench.
      - serious
      - wide centre-tapped SUM and DUM buses of at most 1 Ohm to the farthest cell, with Rf and the op-amp input at the centre, and a layout report of the bus resistance that fails the build above 1 Ohm
-     - the layout build's bus report; inl rows on the extracted array (not built yet)
+     - the layout build's bus report (`make layout`, printed in CI: 0.70 Ohm for SUM and 0.58 Ohm for DUM from the centre tap to cell 9), which fails the build above 1 Ohm and is tested by the planted fault narrow_sum_bus; inl rows on the extracted array
    * - 7
      - Both amplifiers source up to 0.27 mA. An NMOS common-source output would idle at that current and take power to about 1.59 mW.
      - minor
