@@ -60,22 +60,35 @@ The table comes from the clean-clone run of .ci/run on the schematic netlists, s
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into build/xschem and builds the logic for ngspice's d_cosim into build/cosim |
+| `make` | netlists the xschem leaves into build/xschem, builds the logic for ngspice's d_cosim into build/cosim, and draws and extracts the MSB array (`make layout`) |
+| `make layout` | runs layout/msb_array.tcl in Magic into build/layout, prints the floorplan, gradient and SUM/DUM bus report (the build fails above 1 Ohm), and redraws doc/msb_array.png with KLayout |
 | `make sim` | runs the dac bench at the typical corner and prints its figures |
-| `make test` | what CI runs: `signoff run signoff/dacsteercal.toml` on every configuration, then the tcltest suite |
+| `make test` | what CI runs: `signoff run` on signoff/msb_array.toml and on signoff/dacsteercal.toml, then the tcltest suite |
 | `make results` | writes the table above from the last sign-off run |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
 
-The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make) where they are missing.
+The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic, KLayout (with its Python, for the layout plot), tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make) where they are missing.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, which must then fail the check named here.
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
+| bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
+| narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |
 
 ## Tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols: bias, opamp, msb_array (with msb_cell), lsb_legs, drivers (with mbb_driver and static_driver), sampler, preamp, latch |
-| spice/ | dac_core.spice, the hand-written levels above the leaves: dac_path (array, both amplifiers, Rf and bias) and dac_core (dac_path with the drivers and the comparator) |
+| spice/ | dac_core.spice, the hand-written levels above the leaves: dac_path (array, both amplifiers, Rf and bias, with the amplifiers' inverting inputs as ports for the loop benches) and dac_core (dac_path with the drivers and the comparator) |
+| layout/ | msb_array.tcl, the Magic script that draws and extracts the MSB array |
 | rtl/ | dac_ctrl.sv and its d_cosim wrapper |
 | benches/ | the dac command bench (Tcl) and the plain ngspice decks of the other benches |
-| tools/ | the netlister, the d_cosim build, the INL/DNL extractor and the results table |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tcltest suite and its inputs |
-| doc/ | design review and design notes |
+| tools/ | the netlister, the d_cosim build, the INL/DNL extractor, the results table, the crossings runner and the layout plot |
+| signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
+| tests/ | tcltest suite and its inputs, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes and the layout plot |
