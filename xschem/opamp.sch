@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l17 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {unit copy into the cascode bias} 900 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mbn2 L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mbn2 L=1 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l20 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l22 sig_type=std_logic lab=ncas_x}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {replica of Mcn_a at 5 uA} 1140 45 0 0 0.2 0.2 {}
+T {replica of Mcn_a at 5 uA, large for low 1/f noise} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 240 0 0 {name=Rrep L=400 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l24 sig_type=std_logic lab=ncas_x}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -113,13 +113,13 @@ C {devices/lab_pin.sym} 1200 450 0 0 {name=l65 sig_type=std_logic lab=deg_b}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {degeneration, 0.2 V: quieter than a bare sink} 1140 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=Mcn_a L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=Mcn_a L=1 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l68 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l69 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l70 sig_type=std_logic lab=fold_a}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l71 sig_type=std_logic lab=vss}
 T {NMOS cascode, 5 uA} -60 765 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 720 0 0 {name=Mcn_b L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 720 0 0 {name=Mcn_b L=1 W=8 nf=2 mult=1 ad=1.16 pd=8.58 as=2.32 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 690 0 1 {name=l72 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l73 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 260 750 0 1 {name=l74 sig_type=std_logic lab=fold_b}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 20 960 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {output PMOS: 0.3 mA at Vsd 0.5 V, ss cold} -60 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 240 960 0 0 {name=Mpull L=2 W=21 nf=7 mult=1 ad=3.48 pd=26.32 as=3.48 ps=26.32 nrd=0.01381 nrs=0.01381 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 930 0 1 {name=l96 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 220 960 0 0 {name=l97 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 220 960 0 0 {name=l97 sig_type=std_logic lab=nbias_pull}
 C {devices/lab_pin.sym} 260 990 0 1 {name=l98 sig_type=std_logic lab=deg_pull}
 C {devices/lab_pin.sym} 260 960 0 1 {name=l99 sig_type=std_logic lab=vss}
 T {sink: 7 units = 35 uA, sets gm2 at code 0} 180 1005 0 0 0.2 0.2 {}
@@ -247,3 +247,16 @@ C {devices/capa.sym} 960 1680 0 0 {name=Cw_ib m=1 value=3f footprint=1206 device
 C {devices/lab_pin.sym} 960 1650 0 0 {name=l142 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 960 1710 0 0 {name=l143 sig_type=std_logic lab=vss}
 T {estimated wire load} 900 1725 0 0 0.2 0.2 {}
+T {OUTPUT SINK GATE FILTER} 1380 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 960 0 0 {name=Rpull L=160 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 930 0 0 {name=l200 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1440 990 0 0 {name=l201 sig_type=std_logic lab=nbias_pull}
+C {devices/lab_pin.sym} 1420 960 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 960 0 0 {name=Cpull model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 930 0 0 {name=l203 sig_type=std_logic lab=nbias_pull}
+C {devices/lab_pin.sym} 1600 990 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {about 170 kOhm and 0.5 pF: bias noise in the sink current reaches the output directly, 2 MHz corner keeps start-up short} 1380 1030 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1680 0 0 {name=Cw_nbias_pull m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1200 1650 0 0 {name=l205 sig_type=std_logic lab=nbias_pull}
+C {devices/lab_pin.sym} 1200 1710 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {estimated wire load} 1140 1725 0 0 0.2 0.2 {}
