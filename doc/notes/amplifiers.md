@@ -2,7 +2,7 @@
 
 ## Design
 
-One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/0.5), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 40 uA and NMOS cascodes carrying 5 uA, with a low-voltage PMOS cascode mirror on top. The second stage is an lvt PMOS (W/L 32/0.5) with a 35 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib, so the fold voltage is set by a replica of the NMOS cascode over a 92 kOhm res_high_po strip.
+One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/0.5), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 40 uA and NMOS cascodes carrying 5 uA, with a low-voltage PMOS cascode mirror on top. The second stage is an lvt PMOS (W/L 32/0.5) with a 35 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib, so the fold voltage is set by a replica of the NMOS cascode over a 92 kOhm res_high_po strip. The NMOS cascodes and their replica are 8/1 in two fingers to keep their flicker noise low. The gate of the output sink is fed through about 170 kOhm of res_high_po with 0.5 pF of MIM to vss, because bias noise in that current lands on VOUT directly.
 
 The bias cell is a beta multiplier (K = 4, 18.5 kOhm res_high_po) with lvt PMOS mirrors. A weak PMOS pull-up and an NMOS kick device start it, and the kick turns off once the NMOS gate line is up. Three copies of the NMOS diode (W/L 4/4) sink the outputs.
 
@@ -19,24 +19,28 @@ Figures from the loop, buffer and bias benches through the sign-off tool, schema
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop gain_db | 89.1, 76.2 | 90.8, 76.2 | 87.9, 72.7 | 91.0, 77.2 |
-| loop pm_deg | 74.1, 120.3, 83.2 | 74.8, 118.4, 86.5 | 76.2, 117.3, 83.2 | 73.1, 122.7, 84.4 |
-| loop gbw_mhz | 9.22, 7.86 | 6.53, 5.66 | 6.91, 5.66 | 12.8, 11.1 |
+| loop gain_db | 89.7, 77.3 | 91.1, 76.9 | 88.4, 73.9 | 91.8, 78.4 |
+| loop pm_deg | 73.4, 120.0, 82.7 | 74.3, 118.3, 86.1 | 75.5, 117.1, 82.9 | 72.2, 122.2, 83.8 |
+| loop gbw_mhz | 9.28, 7.91 | 6.56, 5.70 | 6.96, 5.71 | 12.9, 11.1 |
 | loop tail_headroom_v | 0.61 | 0.31 | 0.44 | 0.76 |
 | loop idd_ua | 137 | 86 | 125 | 147 |
-| buffer pm_deg | 108.4, 116.6 | 127.6, 122.3 | 122.5, 118.6 | 94.1, 111.7 |
-| bias start_us (1 us, 100 us) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| buffer pm_deg | 105.4, 115.0 | 124.8, 121.3 | 119.3, 117.4 | 90.9, 109.5 |
+| bias start_us (1 us, 100 us) | 2.59, 0 | 3.45, 0 | 3.45, 0 | 1.84, 0 |
 | bias ib_ua | 5.03 | 3.26 | 4.65 | 5.32 |
+
+Each figure comes from `signoff sim signoff/dacsteercal.toml BENCH --corner CORNER` with BENCH loop, buffer or bias. Before the output sink filter and the larger cascodes the loop gave 76.2 dB and 74.1 deg at tt, and the buffer 94.1 deg at ff_cold, so the changes moved the margins by at most 3.2 deg and raised the gain by up to 1.2 dB.
+
+At ff, 85 C the loop gives 67.3 dB of gain at code 0 at 1.98 V and 69.8 dB at 1.62 V (`--corner ff_cold --at temp=85`, with `--at vdd=1.62`), 1.3 dB and 3.8 dB above the 66 dB row. The cell before these changes gave 67.1 and 68.0 dB there, so the margin was already thin at that crossing. Phase margin is at least 69.4 deg and the buffer at least 109.6 deg there, and the bias starts within 2.03 us.
 
 Figures from hand decks with the same models and netlists:
 
-- Input-referred noise at 1 MHz from .noise (unity gain, ib from an ideal source at the bias cell's value): 9.0 nV/rtHz at tt, 9.1 at ss_cold, 10.8 at ss_hot, 7.1 at ff_cold. The input pair gives about 6.3 nV/rtHz of it at tt.
+- Input-referred noise at 1 MHz from .noise (unity gain, ib from an ideal source at the bias cell's value): 8.7 nV/rtHz at tt, 8.8 at ss_cold, 10.4 at ss_hot, 6.9 at ff_cold, against 9.0, 9.1, 10.8 and 7.1 before the larger cascodes. The input pair gives about 6.3 nV/rtHz of it at tt.
 - Output swing, taken where the error at SUM reaches 1 mV with Rf in the loop and a test current on SUM: down to 0.53 V at tt and 0.554 V at ss_cold (sinking about 25 uA). Upwards the error stays below 1 mV to 1.40 V at ss_hot and 1.48 V at ss_cold, and over the whole sweep (0.45 mA) at tt and ff_cold.
 - A 10 mV step on VCM at code 0 overshoots by 1.3% at tt and ff_cold. The buffer, loaded by 1.84 kOhm and 2 pF, does not overshoot.
 - The bias sinks give 5.06 uA with 1.3 V on their outputs and 4.84 uA with 0.3 V at tt. The benches load them with lvt diodes, as in the op-amp.
 - With the kick device removed, the bias bench prints start_us = failed, since the cell stays at 20 pA.
 
-Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA, and a full-scale GBW of 5.66 MHz at both slow corners against 6 MHz. Mismatch samples, offset and the dac-level settling were not run.
+Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA, and a full-scale GBW of 5.70 MHz at ss_cold and 5.71 MHz at ss_hot against 6 MHz. Mismatch samples, offset and the dac-level settling were not run.
 
 ## Design failures
 
@@ -45,4 +49,5 @@ Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply curren
 - At idle the PMOS cascode on the output side had 0.06 V across it, because the output PMOS (W/L 48/0.5) held the first-stage output at 1.34 V. A smaller output device and a self-cascode bias for the PMOS cascodes fixed it.
 - At full scale and ss_cold the open-loop gain fell to 66.3 dB. The output PMOS (W/L 24/0.5) needed 1.02 V of gate drive to source 0.28 mA, which left the NMOS cascode 0.12 V. The device was widened to 32 um and the fold nodes lowered by about 30 mV, which gave 74 dB.
 - With a 5.3 kOhm nulling resistor the buffer's phase margin at code 0 was 52 deg at tt and 43 deg at ff_cold. While the buffer sources 0.27 mA, the nulling zero sits far below its crossover, so the loop gain stays between 1.2 and 2 from 10 MHz to 100 MHz and crosses where the parasitic poles act. The resistor was cut to 4.4 kOhm, and the output sink raised from 25 to 35 uA so that the output amplifier at code 0 needs less of the zero.
+- An RC filter on the mirror gates (500 kOhm and 3.2 pF) removed the bias noise that reached VOUT, but it held the output high after power-up until 7.5 us at ss_cold, and the trimstep bench, which opens the sampler at 5 us, printed about 2 LSB. Filters of 0.2 us still added 1 us, and a filter on the fold sinks alone made the noise worse. The noise came mostly through the output sink, so only its gate is filtered, with a corner near 2 MHz that settles well before the sampler opens.
 - ngspice prints every meas result as "name = value", which the sign-off tool reads as a figure. The benches take crossings, finals and averages with vector operations, so only the named figures are printed.
