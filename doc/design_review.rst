@@ -100,10 +100,10 @@ The first landing was read again as a design review, with runs on copies of its 
      - the DC deck is bounded by ngspice's iteration counts and the bench's minutes
      - inl and dnl rows printed at every corner and sample
    * - 15
-     - At ff and 85 C the preamp's second stage leaves saturation and its gain falls to 6.3, so cal_noise reads 409 uV.
+     - At ff and 85 C the preamp's gain falls to 6.3, so cal_noise reads 409 uV. The review put this on the second stage leaving saturation. The operating point of the corner work showed the first stage's input pair in triode instead, with 27 mV across it at ff, 85 C and 1.98 V, because the drop on its load resistors grows with the bias current as its source-gate voltage falls.
      - serious
-     - preamp gain of at least 40 dB at fast and hot at both supply ends
-     - cal_noise row at every corner; the crossings runs (not built yet)
+     - preamp gain of at least 40 dB at fast and hot at both supply ends: input pairs with their wells on vdd, shorter first-stage loads, a stronger second stage (comparator notes)
+     - preamp_gain row (comparator.preamp_gain_db at least 40 dB, every corner at -40 C and 85 C); cal_noise row at every corner; `make crossings` at ff, 85 C and 1.62 V (doc/notes/crossings.md)
    * - 16
      - With strobe = clk OR cal_done the latch still fires every cycle during the search, and its reset kick 50 ns before a counted strobe leaves 0.14 LSB, a common offset of about 0.53 LSB of DNL at every carry.
      - serious
@@ -124,3 +124,21 @@ The first landing was read again as a design review, with runs on copies of its 
      - minor
      - a budget line of 0.22 LSB and a droop limit of 25 uV over the search
      - hold_droop row at every corner and sample
+
+Changes during the corner work
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Finding 1 puts every lvt input pair in a well tied to its source. In the preamp that well couples the tail node, and with it the bias cell's noise, to the 10 pF hold side of the input, and the pair's source-gate voltage leaves the first stage no headroom at ff and 85 C.
+     - serious
+     - the preamp's two input pairs sit in wells on vdd; the body effect adds about 0.13 V of headroom at 1.62 V, and at ss, -40 C and 1.62 V the first-stage tail keeps 0.30 V against 0.18 V of saturation voltage. The op-amps keep the source-tied wells of finding 1.
+     - preamp_gain row at every corner, cold and hot; cal_noise row; trimstep and comparator rows at every corner; `make crossings`
