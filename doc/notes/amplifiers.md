@@ -15,22 +15,23 @@ PMOS devices other than the input pair are lvt too. A device sweep gave pfet_01v
 
 ## Results
 
-Figures from the loop, buffer and bias benches through the sign-off tool, schematic netlists, with the bias cell biasing the op-amps. Gain and GBW are given at code 0 and full scale, and phase margin at code 0, full scale and while sampling. GBW is |A| x f at 100 kHz.
+Figures from the loop, buffer and bias benches in the clean-clone CI run at commit c8ad238 (`signoff run signoff/dacsteercal.toml`), with the bias cell biasing the op-amps and the extracted MSB array in the loops. Gain and GBW are given at code 0 and full scale, and phase margin at code 0, full scale and while sampling. GBW is |A| x f at 100 kHz.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop gain_db | 89.7, 77.3 | 91.1, 76.9 | 88.4, 73.9 | 91.8, 78.4 |
-| loop pm_deg | 73.4, 120.0, 82.7 | 74.3, 118.3, 86.1 | 75.5, 117.1, 82.9 | 72.2, 122.2, 83.8 |
-| loop gbw_mhz | 9.28, 7.91 | 6.56, 5.70 | 6.96, 5.71 | 12.9, 11.1 |
-| loop tail_headroom_v | 0.61 | 0.31 | 0.44 | 0.76 |
-| loop idd_ua | 137 | 86 | 125 | 147 |
-| buffer pm_deg | 105.4, 115.0 | 124.8, 121.3 | 119.3, 117.4 | 90.9, 109.5 |
+| loop gain_db | 89.7, 77.2 | 91.1, 76.8 | 88.4, 73.7 | 91.8, 78.2 |
+| loop pm_deg | 65.6, 108.4, 68.9 | 66.9, 109.7, 83.4 | 67.2, 107.6, 77.4 | 65.8, 108.6, 66.7 |
+| loop gbw_mhz | 9.27, 7.88 | 6.56, 5.68 | 6.95, 5.68 | 12.9, 11.1 |
+| loop tail_headroom_v | 0.60 | 0.31 | 0.44 | 0.76 |
+| buffer pm_deg | 118.0, 109.5 | 128.4, 111.6 | 125.1, 108.4 | 107.2, 111.0 |
 | bias start_us (1 us, 100 us) | 2.59, 0 | 3.45, 0 | 3.45, 0 | 1.84, 0 |
 | bias ib_ua | 5.03 | 3.26 | 4.65 | 5.32 |
 
-Each figure comes from `signoff sim signoff/dacsteercal.toml BENCH --corner CORNER` with BENCH loop, buffer or bias. Before the output sink filter and the larger cascodes the loop gave 76.2 dB and 74.1 deg at tt, and the buffer 94.1 deg at ff_cold, so the changes moved the margins by at most 3.2 deg and raised the gain by up to 1.2 dB.
+The loops take their loads from dac_core (see below). Before the output sink filter and the larger cascodes, and with stand-in loads, the loop gave 76.2 dB and 74.1 deg at tt and the op-amp drew 137 uA at code 0 at tt (86, 125 and 147 uA at ss_cold, ss_hot and ff_cold).
 
-At ff, 85 C the loop gives 67.3 dB of gain at code 0 at 1.98 V and 69.8 dB at 1.62 V (`--corner ff_cold --at temp=85`, with `--at vdd=1.62`), 1.3 dB and 3.8 dB above the 66 dB row. The cell before these changes gave 67.1 and 68.0 dB there, so the margin was already thin at that crossing. Phase margin is at least 69.4 deg and the buffer at least 109.6 deg there, and the bias starts within 2.03 us.
+At ff, 85 C the loop gives 67.3 dB of gain at code 0 at 1.98 V and 69.8 dB at 1.62 V (`--corner ff_cold --at temp=85`, with `--at vdd=1.62`, on the stand-in loads), 1.3 dB and 3.8 dB above the 66 dB row. The cell before these changes gave 67.1 and 68.0 dB there, so the margin was already thin at that crossing. `make crossings` gives the same 67.3 dB on the whole core (doc/notes/crossings.md).
+
+In the CI run the buffer bench's operating point converged only through ngspice's transient fallback at every corner (signoff notes it), while the loop bench converged directly. Giving the hold node a DC path (sampler closed) did not change this. The phase margins are taken around that transient operating point.
 
 Figures from hand decks with the same models and netlists:
 
@@ -40,20 +41,13 @@ Figures from hand decks with the same models and netlists:
 - The bias sinks give 5.06 uA with 1.3 V on their outputs and 4.84 uA with 0.3 V at tt. The benches load them with lvt diodes, as in the op-amp.
 - With the kick device removed, the cell stays at 20 pA. The bias bench then prints the whole window after each ramp as start_us (123 us and 24 us, lower bounds), so the row fails on a figure.
 
-Missed targets: noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA, and a full-scale GBW of 5.70 MHz at ss_cold and 5.71 MHz at ss_hot against 6 MHz. Mismatch samples, offset and the dac-level settling were not run.
+Missed targets of the plan (none is a row of the specification): noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA (stand-in bench), and a full-scale GBW of 5.68 MHz at ss_cold and ss_hot against 6 MHz. The full-scale step still settles within 1.32 us at every corner in the dac bench. The op-amp's offset over mismatch samples was not run.
 
 ## Loops on the whole core
 
-The loop and buffer benches first loaded the amplifiers with res_high_po strips standing in for the array, a strip and a 10 pF MIM for the sampler, and an estimated SUM capacitance. They now instantiate dac_core, with the drivers, both arrays, the sampler, the preamp and the parked latch, so the amplifiers see the array that is simulated everywhere else and the preamp's input capacitance on VOUT. dac_path brings the inverting inputs of both amplifiers out as ports of their own (inn_amp and inn_buf), which dac_core joins to SUM and DUM, and the benches put the Middlebrook probe between them. The amplifier's own supply current is no longer printed by the loop bench, since the core shares one supply; the power bench counts it.
+The loop and buffer benches first loaded the amplifiers with res_high_po strips standing in for the array, a strip and a 10 pF MIM for the sampler, and an estimated SUM capacitance. They now instantiate dac_core, with the drivers, both arrays, the sampler, the preamp and the parked latch, so the amplifiers see the array that is simulated everywhere else and the preamp's input capacitance on VOUT. dac_path brings the inverting inputs of both amplifiers out as ports of their own (inn_amp and inn_buf), which dac_core joins to SUM and DUM, and the benches put the Middlebrook probe between them. The amplifier's own supply current is no longer printed by the loop bench, since the core shares one supply. The power bench counts it.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| loop pm_deg (code 0, full scale, sampling) | 68.0, 109.1, 70.6 | 69.2 min | 67.4 min | 67.4 min |
-| loop gain_db (code 0, full scale) | 89.1, 76.0 | 90.8, 76.1 | 87.9, 72.5 | 91.0, 77.1 |
-| loop gbw_mhz (code 0, full scale) | 9.21, 7.83 | 6.52, 5.64 | 6.90, 5.64 | 12.8, 11.0 |
-| buffer pm_deg (code 0, full scale) | 112.0, 118.7 | | | 108.7, 113.0 |
-
-Runs: `signoff sim signoff/dacsteercal.toml loop --corner C` and `... buffer --corner C`, schematic netlists. The phase margin at code 0 fell by about 6 degrees against the stand-in loads. We did not separate the shares of the preamp, the drivers and the array.
+On the op-amp before the corner work, the phase margin at code 0 fell from 74.1 to 68.0 degrees at tt when the whole core replaced the stand-in loads (`signoff sim signoff/dacsteercal.toml loop --corner tt`, schematic array). We did not separate the shares of the preamp, the drivers and the array.
 
 ## Design failures
 

@@ -42,3 +42,5 @@ Commands: `signoff sim signoff/dacsteercal.toml calnoise --corner C --at temp=85
 At tt and 85 C a decision now splits into the output op-amp 20.1 uV (its input pair 14.0 uV), the preamp 14.6 uV (its input pair 12.6 uV), Rf 11.7 uV, the bias cell 5.5 uV and the MSB cell 2.8 uV. At ss_hot the split is 21.7, 16.5, 12.1, 5.3 and 2.9 uV. The op-amp's input noise at 1 MHz (unity gain, ideal ib at the bias cell's value) went from 9.0 to 8.7 nV/rtHz at tt and from 10.8 to 10.4 nV/rtHz at ss_hot, still above the plan's 7 nV/rtHz.
 
 The bench now instantiates dac_path from spice/dac_core.spice, so Rf and the wiring of the bias cell, both op-amps and the array are the ones the other decks use. dac_path adds its estimated wire loads (100 fF on VOUT, 200 fF on VCM). On the circuit of attempt 1 the change alone moved cal_noise from 61.2543 to 61.2537 uV at tt, from 48.548 to 48.557 uV at ss_hot and from 408.928 to 408.919 uV at ff_cold, all at 85 C (scratch copies of both decks on the same netlists). On the present circuit it moved the figures by 0.02 uV (39.432 to 39.449 uV at tt).
+
+The clean-clone CI run at commit c8ad238, with the extracted MSB array, gave 39.4 uV at tt, 42.6 uV at ss_hot and at ss_cold, and 39.6 uV at ff_cold, all at 85 C, so the row is met at every corner. `make crossings` gave 42.5, 43.9 and 39.6 uV at the three crossings (doc/notes/crossings.md).

@@ -41,4 +41,23 @@ With the latch clocked on every cycle, each clock edge kicked VOUT by about 0.4 
 
 ## Corners
 
-The clean-clone run of .ci/run (schematic netlists, four corners, samples 1 and 2) met every dac row. cal_done came at 244 cycles everywhere. The worst INL was 0.30 LSB (tt, sample 1), the worst DNL 0.22 LSB and the longest settling 1.32 us (both ss_cold, sample 1), and the worst step error at codes 511 and 512 was 0.27 LSB (tt, sample 1). Each of the eight runs took 5.6 to 6.5 minutes with the other benches running beside them.
+The clean-clone run of .ci/run at commit c8ad238 (MSB array extracted, other blocks schematic, four corners, samples 1 and 2) met every dac row. cal_done came at 244 cycles everywhere.
+
+| Corner, sample | inl_lsb | dnl_lsb | settle_us | step_error_lsb (511, 512) | inl_untrimmed_lsb | hold_droop_uv | run_minutes |
+|---|---|---|---|---|---|---|---|
+| tt, 1 | 0.14 | 0.16 | 0.90 | 0.07, 0.13 | 1.00 | 1.7 | 7.1 |
+| tt, 2 | 0.25 | 0.21 | 0.79 | 0.16, 0.18 | 1.35 | 1.9 | 6.3 |
+| ss_hot, 1 | 0.25 | 0.15 | 1.23 | 0.04, 0.00 | 0.99 | 0.1 | 6.5 |
+| ss_hot, 2 | 0.33 | 0.30 | 1.09 | 0.09, 0.16 | 1.34 | 0.1 | 7.1 |
+| ss_cold, 1 | 0.19 | 0.21 | 1.32 | 0.07, 0.17 | 0.96 | 1.1 | 6.8 |
+| ss_cold, 2 | 0.21 | 0.20 | 1.10 | 0.10, 0.01 | 1.34 | 1.2 | 7.1 |
+| ff_cold, 1 | 0.28 | 0.15 | 0.65 | 0.17, 0.27 | 0.98 | 3.2 | 7.7 |
+| ff_cold, 2 | 0.20 | 0.19 | 0.57 | 0.10, 0.04 | 1.34 | 3.3 | 7.9 |
+
+The runs took 6.3 to 7.9 minutes with the other benches beside them. The run before the array was drawn, on the schematic array with its estimated wire loads, gave at most 0.30 LSB of INL and 0.22 LSB of DNL, and 1.32 us of settling at ss_cold.
+
+## Held sample and output ripple
+
+The bench prints hold_droop_uv, the change of the held sample (node hold in dac_core) from 50 ns after the last fall of az to 2 ns before the last fall of strobe, the last decision. Both ends are read where VOUT sits at the held level. In the CI run it was 0.1 to 3.3 uV against the project's row of 25 uV, largest at ff_cold.
+
+It also prints vout_ripple_lsb, the peak-to-peak VOUT over the last 0.5 us of each 2.5 us hold, once for each of the four codes. With the latch parked after cal_done it was at most 0.0006 LSB (ss_cold, sample 1) against the project's row of 0.1 LSB. ngspice's devices are silent in the transient, so this is the clock and logic feedthrough alone, not noise.
