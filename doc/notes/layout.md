@@ -104,7 +104,7 @@ signoff/dacsteercal.toml gives msb_array its layout, so every bench that instant
 | loop.gain_db | 89.12, 76.19 | 89.12, 76.19 | none |
 | calnoise.noise_uv (85 C) | 61.25 | 61.20 | -0.05 |
 
-The loop bench does not instantiate the array. It stands in strips for it and 1 pF for the SUM bus and switches, so its figures cannot move, and they equal those in the amplifier notes. The extraction puts 0.45 pF of wiring on SUM.
+The loop bench of that time did not instantiate the array. It stood in strips for it and 1 pF for the SUM bus and switches, so its figures could not move. The loop and buffer benches now instantiate dac_core and with it the extracted array (see the amplifier notes). The extraction puts 0.45 pF of wiring on SUM.
 
 The trimstep transient took 34.2 s on the extracted array and 33.2 s on the schematic (ngspice alone on the two decks of these runs, side by side).
 
@@ -117,8 +117,10 @@ The trimstep transient took 34.2 s on the extracted array and 33.2 s on the sche
 - **Simulation grew.** The tool's own extraction has 16 transistors for each main switch (660 in all against 210) and 3037 capacitors, and the first trimstep run on it took 85 s where the schematic had taken 32 s. Run side by side with the schematic deck, the transient took 78 s against 47 s with the fingers merged and every capacitor kept, 49 s against 41 s with couplings from 0.1 fF, and 45 s against 44 s with couplings from 0.5 fF. The build now writes that last netlist.
 - **Strips missing from the script's extraction.** Extracted in the session that painted it, the array came out with no res_high_po device, and the tool refused the netlist (0 strips in the layout, 195 in the schematic). The same cell read back from disk extracts all 199, so the script reads it back (`flush`) before extracting.
 
+## Whole DAC in CI
+
+The clean-clone CI run at commit c8ad238 simulated the extraction in every bench that holds the array, at the four corners and both samples. Every dac row was met (INL at most 0.33 LSB, DNL at most 0.30 LSB, settling at most 1.32 us, doc/notes/dac-linearity.md), power was 1.18 mW at tt, and `signoff run signoff/msb_array.toml` passed with cell errors of 0.62 to 0.82 LSB. The planted layout fault narrow_sum_bus (tests/faults/narrow_sum_bus.patch, a SUM bus of 3 um) made `make layout` print `bus sum: 2.11 Ohm` and `bus sum: above 1 Ohm` and fail, and the faults check passed on it.
+
 ## Not run here
 
-- The dac and power benches with the extracted array. They set the INL, DNL, settling and power rows on the drawn array.
-- The planted layout fault.
 - Antenna and density rules, which the tool does not run on this cell.
