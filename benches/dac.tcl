@@ -251,10 +251,13 @@ set step_edge [lindex $load_edges 1]
 set window_end [expr {$step_edge + $hold - 50e-9}]
 set last_out {}
 set samples 0
-set vout_lines [split [read_file [file join $dir vout.txt]] \n]
-foreach line $vout_lines {
-    if {[llength $line] != 2} continue
-    lassign $line time volts
+set vout_points {}
+foreach line [split [read_file [file join $dir vout.txt]] \n] {
+    if {[llength $line] == 2} {
+        lappend vout_points {*}$line
+    }
+}
+foreach {time volts} $vout_points {
     if {$time < $step_edge || $time > $window_end} continue
     incr samples
     if {abs($volts - $final) > 0.5 * $lsb} {
@@ -276,9 +279,7 @@ foreach edge $load_edges {
     set end [expr {$edge + $hold - 50e-9}]
     set low Inf
     set high -Inf
-    foreach line $vout_lines {
-        if {[llength $line] != 2} continue
-        lassign $line time volts
+    foreach {time volts} $vout_points {
         if {$time < $end - 0.5e-6 || $time > $end} continue
         set low [expr {min($low, $volts)}]
         set high [expr {max($high, $volts)}]
