@@ -27,16 +27,19 @@ layout:
 sim: all
 	signoff sim $(CONFIG) dac --corner tt
 
-# The drawn array's own configuration runs first, so the last verdict printed is the DAC's.
+# The drawn array's own configuration runs first, so the last verdict printed
+# is the DAC's. verdict is the worse exit status of the two.
+SIGNOFF_BOTH = signoff run signoff/msb_array.toml; layout=$$?; signoff run $(CONFIG); verdict=$$?; \
+	verdict=$$((verdict > layout ? verdict : layout))
+
 signoff: all
-	signoff run signoff/msb_array.toml; layout=$$?; signoff run $(CONFIG); verdict=$$?; exit $$((verdict > layout ? verdict : layout))
+	$(SIGNOFF_BOTH); exit $$verdict
 
 unit:
 	tclsh tests/all.tcl
 
 test: all
-	signoff run signoff/msb_array.toml; layout=$$?; signoff run $(CONFIG); verdict=$$?; \
-		tclsh tests/all.tcl && exit $$((verdict > layout ? verdict : layout))
+	$(SIGNOFF_BOTH); tclsh tests/all.tcl && exit $$verdict
 
 results:
 	tclsh tools/results.tcl
