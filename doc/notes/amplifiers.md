@@ -31,7 +31,7 @@ The loops take their loads from dac_core (see below). Before the output sink fil
 
 At ff, 85 C the loop gives 67.3 dB of gain at code 0 at 1.98 V and 69.8 dB at 1.62 V (`--corner ff_cold --at temp=85`, with `--at vdd=1.62`, on the stand-in loads), 1.3 dB and 3.8 dB above the 66 dB row. The cell before these changes gave 67.1 and 68.0 dB there, so the margin was already thin at that crossing. `make crossings` gives the same 67.3 dB on the whole core (doc/notes/crossings.md).
 
-In the CI run the buffer bench's operating point converged only through ngspice's transient fallback at every corner (signoff notes it), while the loop bench converged directly. Giving the hold node a DC path (sampler closed) did not change this. The phase margins are taken around that transient operating point, and they moved by up to 0.14 degrees between three clean-clone runs of the same netlists (107.24, 107.26 and 107.12 deg at ff_cold), where every other figure repeated.
+In the CI run the buffer bench's operating point converged only through ngspice's transient fallback at every corner (signoff notes it), while the loop bench converged directly. Giving the hold node a DC path (sampler closed) did not change this. The phase margins are taken around that transient operating point, and they moved by up to 0.14 degrees between three clean-clone runs of the same netlists (107.24, 107.26 and 107.12 deg at ff_cold), while the worst figure of every other row repeated.
 
 Figures from hand decks with the same models and netlists:
 
