@@ -1,14 +1,18 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim layout sim test signoff unit results crossings clean
+.PHONY: all netlists cosim model layout sim test signoff unit results crossings clean
 
-all: netlists cosim layout
+all: netlists cosim model layout
 
 netlists:
 	tclsh tools/netlist.tcl
 
 cosim:
 	tclsh tools/build_cosim.tcl
+
+model:
+	mkdir -p build/model
+	openvaf model/dacsteercal.va -o build/model/dacsteercal.osdi
 
 # MSB ARRAY LAYOUT
 # Magic paints build/layout/msb_array.gds and fails on a bus above 1 Ohm.

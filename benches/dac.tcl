@@ -6,7 +6,9 @@ if {$mode ni {linearity power}} {
     puts stderr "usage: tclsh benches/dac.tcl ?linearity|power?"
     exit 2
 }
+set bench dac
 source [file join $root tools linearity.tcl]
+source [file join $root benches deck.tcl]
 
 set started [clock milliseconds]
 set dir $env(SIGNOFF_DIR)
@@ -32,75 +34,10 @@ if {$mode eq "power"} {
 }
 set trim_read 31.95e-6
 
-proc fail {message} {
-    puts stderr "dac: $message"
-    exit 1
-}
-
-proc bus {name high {separator ""}} {
-    set nodes {}
-    for {set bit $high} {$bit >= 0} {incr bit -1} {
-        lappend nodes $name$separator$bit
-    }
-    return $nodes
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# One ngspice run. Any error line voids the run, and a failed measure
-# leaves its name without a value, which the caller treats as a failure.
-# Runs are bounded by ngspice's own iteration counts and the bench's minutes.
-proc ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        fail "ngspice failed on [file tail $deck]: $message (see $log)"
-    }
-    set text [read_file $log]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|fatal|could not find|no such|simulation interrupted|timestep too small} $line]} {
-            fail "ngspice reported '[string trim $line]' in $log"
-        }
-    }
-    return $text
-}
-
-proc measured {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]} {
-        fail "no value for $name"
-    }
-    return $value
-}
-
 # The dac_core port order, with bracket-free node names for the bridges
 proc core_nodes {} {
     return [concat vdd 0 vref vcm vout strobe [bus msb 14] [bus lsb 5] extra \
         [bus trim 74] half sample az cmp sum sum dum dum]
-}
-
-proc wrap {words} {
-    set lines {}
-    set line ""
-    foreach word $words {
-        if {[string length $line] > 90} {
-            lappend lines $line
-            set line "+"
-        }
-        append line " $word"
-    }
-    lappend lines $line
-    return [join $lines \n]
 }
 
 proc pwl_steps {name node low high steps} {
@@ -112,15 +49,7 @@ proc pwl_steps {name node low high steps} {
     return "$name ${node}_src 0 pwl([join $points { }])\nr$name ${node}_src $node 50"
 }
 
-# SOURCES SHARED BY BOTH DECKS
-set common [join [list \
-    "* references and load" \
-    "vref_src vref_src 0 {vref}" \
-    "rref vref_src vref 20" \
-    "cref vref 0 100p" \
-    "vcm_src vcm_src 0 {vcm}" \
-    "rcm vcm_src vcm 1k" \
-    "cload vout 0 5p"] \n]
+set common [pin_sources]
 
 # DECK 1: POWER-UP, CALIBRATION, CODE STEPS
 set stimulus {}
@@ -203,8 +132,8 @@ set tran_deck [join [list \
     "save v(vout) v(cal_done) v(half) v(az) v(strobe) v(xdac.hold) i(vsup) i(vref_src) [join [lmap node [bus trim 74] {string cat "v(" $node ")"}] { }]" \
     "tran 2n $stop 0 20n" \
     [join $measures \n] \
-    "linearize v(vout)" \
-    "wrdata [file join $dir vout.txt] v(vout)" \
+    "linearize v(vout) v(cal_done)" \
+    "wrdata [file join $dir vout.txt] v(vout) v(cal_done)" \
     "quit" \
     ".endc" \
     ".end"] \n]
@@ -253,8 +182,8 @@ set last_out {}
 set samples 0
 set vout_points {}
 foreach line [split [read_file [file join $dir vout.txt]] \n] {
-    if {[llength $line] == 2} {
-        lappend vout_points {*}$line
+    if {[llength $line] == 4} {
+        lappend vout_points {*}[lrange $line 0 1]
     }
 }
 foreach {time volts} $vout_points {
@@ -318,27 +247,13 @@ flush stdout
 # the same VOUT within 1 nV but needed about 130 Newton iterations a code,
 # against about 5 for dac_path.
 
-# Each gate line is a pair, NAMEp to the SUM side and NAMEn to the DUM side.
-proc gate_pair {name index expression} {
-    return [list \
-        "b${name}p$index ${name}p$index 0 v={vdd*($expression)}" \
-        "b${name}n$index ${name}n$index 0 v={vdd*(1-($expression))}"]
-}
-
-proc level_pair {name index value} {
-    return [list \
-        "v${name}p$index ${name}p$index 0 [expr {$value ? {{vdd}} : 0}]" \
-        "v${name}n$index ${name}n$index 0 [expr {$value ? 0 : {{vdd}}}]"]
-}
-
 set dc_lines {}
 lappend dc_lines "vsup vdd 0 {vdd}" "vsweep code 0 0"
 for {set k 0} {$k < 15} {incr k} {
-    lappend dc_lines {*}[gate_pair msb $k "u(floor(v(code)/64+1e-6)-$k-0.5)"]
+    lappend dc_lines {*}[gate_pair msb $k [msb_line code $k]]
 }
 for {set j 0} {$j < 6} {incr j} {
-    set weight [expr {1 << $j}]
-    lappend dc_lines {*}[gate_pair lsb $j "floor(v(code)/$weight+1e-6)-2*floor(v(code)/[expr {2 * $weight}]+1e-6)"]
+    lappend dc_lines {*}[gate_pair lsb $j [lsb_line code $j]]
 }
 lappend dc_lines {*}[level_pair extra "" 0]
 set bit 74
@@ -352,12 +267,7 @@ lappend dc_lines {*}[level_pair half "" 1]
 # sink current it draws does not reach VOUT.
 lappend dc_lines "vpre ib_pre 0 0.6"
 
-# The sign-off start-up file puts ngspice in HSPICE compatibility mode, where
-# a plain .dc solves every code from scratch with gmin stepping. With an
-# event-driven instance in the circuit ngspice takes its XSPICE sweep, which
-# starts each code from the last solution. This bridge is there for that alone.
-lappend dc_lines "asolver \[vdd\] \[vdd_logic\] solver_bridge" \
-    ".model solver_bridge adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})"
+lappend dc_lines [solver_bridge]
 
 # Zero trim is 10000 on every cell with the half step off.
 set untrim {}
@@ -367,19 +277,6 @@ for {set bit 74} {$bit >= 0} {incr bit -1} {
         "alter vtrimn$bit dc = [expr {$value ? 0 : $vdd}]"
 }
 lappend untrim "alter vhalfp dc = 0" "alter vhalfn dc = $vdd"
-
-proc path_nodes {} {
-    set nodes {vdd 0 vref vcm vout ib_pre}
-    foreach name {msbp msbn} {
-        lappend nodes {*}[bus $name 14]
-    }
-    foreach name {lsbp lsbn} {
-        lappend nodes {*}[bus $name 5]
-    }
-    lappend nodes extrap extran {*}[bus trimp 74] {*}[bus trimn 74] halfp halfn
-    lappend nodes sum sum dum dum
-    return $nodes
-}
 
 set dc_deck [join [list \
     "* dacsteercal DC points of every code" \
@@ -403,17 +300,6 @@ set dc_deck [join [list \
 write_file [file join $dir dc.sp] $dc_deck
 ngspice [file join $dir dc.sp] [file join $dir dc.log]
 
-# wrdata writes the sweep value as a float, the extractor wants integer codes
-proc code_file {raw path} {
-    set lines {}
-    foreach line [split [read_file $raw] \n] {
-        if {[llength $line] != 2} continue
-        lassign $line code volts
-        lappend lines "[expr {round($code)}] $volts"
-    }
-    write_file $path "[join $lines \n]\n"
-    return $path
-}
 set trimmed_points [linearity::read [code_file [file join $dir trimmed.raw] [file join $dir trimmed.txt]]]
 set trimmed [linearity::measure $trimmed_points]
 set untrimmed [linearity::measure [linearity::read [code_file [file join $dir untrimmed.raw] [file join $dir untrimmed.txt]]]]

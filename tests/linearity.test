@@ -243,5 +243,35 @@ test linearity-6.4 {command line without a file is a usage error} -body {
         [lindex [dict get $options -errorcode] 2]
 } -result {1 2}
 
+# CODE-BY-CODE DIFFERENCE
+# A bow of 0.3 LSB against the same ramp with a bump of -0.5 LSB at code 700
+# differs most at code 700, by 0.3 x 4 x 700 x 323 / 1023^2 + 0.5.
+test linearity-7.1 {difference of two INLs is the largest gap, signed, at its code} -body {
+    set bowed [measure_file [write_codes difference_bow.txt [ramp {bow 0.3}]]]
+    set bumped [measure_file [write_codes difference_bump.txt [ramp {bumps 700 -0.5 900 0.0}]]]
+    lassign [linearity::difference [dict get $bowed inl] [dict get $bumped inl]] gap code
+    list [near $gap [expr {[bow 0.3 700] + 0.5}]] $code
+} -result {1 700}
+
+test linearity-7.2 {difference keeps its sign in the other order} -body {
+    set bowed [measure_file [write_codes difference_bow.txt [ramp {bow 0.3}]]]
+    set bumped [measure_file [write_codes difference_bump.txt [ramp {bumps 700 -0.5 900 0.0}]]]
+    lassign [linearity::difference [dict get $bumped inl] [dict get $bowed inl]] gap code
+    list [near $gap [expr {-[bow 0.3 700] - 0.5}]] $code
+} -result {1 700}
+
+test linearity-7.3 {unequal gaps in both orders give the larger one} -body {
+    set first [measure_file [write_codes gaps_first.txt [ramp {bumps 200 0.2 800 -0.6}]]]
+    set second [measure_file [write_codes gaps_second.txt [ramp {bumps 200 -0.6 800 0.2}]]]
+    set ideal [measure_file [write_codes gaps_ideal.txt [ramp zero]]]
+    lassign [linearity::difference [dict get $first inl] [dict get $ideal inl]] gap_first code_first
+    lassign [linearity::difference [dict get $second inl] [dict get $ideal inl]] gap_second code_second
+    list [near $gap_first -0.6] $code_first [near $gap_second -0.6] $code_second
+} -result {1 800 1 200}
+
+test linearity-7.4 {lists of different length cannot be compared} -body {
+    linearity::difference {0.0 0.1 0.2} {0.0 0.1}
+} -returnCodes error -match glob -result {*3 and 2 codes*}
+
 file delete -force $scratch
 cleanupTests

@@ -125,6 +125,19 @@ proc linearity::worst {values first_code} {
     return [list $worst $worst_code]
 }
 
+# CODE-BY-CODE DIFFERENCE
+# Largest difference of two INL lists of the same length, signed, with its code.
+proc linearity::difference {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] == 0} {
+        error "linearity: INL lists of [llength $first] and [llength $second] codes cannot be compared"
+    }
+    set differences {}
+    foreach a $first b $second {
+        lappend differences [expr {$a - $b}]
+    }
+    return [worst $differences 0]
+}
+
 # FIGURE LINES
 proc linearity::report {result {name {}}} {
     set tag [expr {$name eq "" ? "" : "_$name"}]

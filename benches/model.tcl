@@ -1,0 +1,485 @@
+#!/usr/bin/env tclsh
+
+set root [pwd]
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "agreement"}]
+if {$mode ni {agreement cal}} {
+    puts stderr "usage: tclsh benches/model.tcl ?agreement|cal?"
+    exit 2
+}
+set bench [expr {$mode eq "cal" ? "model_cal" : "model"}]
+source [file join $root tools linearity.tcl]
+source [file join $root tools spectrum.tcl]
+source [file join $root benches deck.tcl]
+
+set started [clock milliseconds]
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set core [file join $root spice dac_core.spice]
+set model [file join $root model dacsteercal.spice]
+set library [file join $root build cosim dac_ctrl_cosim.so]
+
+# Load at VOUT that the model's second pole sees: the bench's 5 pF, the
+# wire estimate and about 0.2 pF of sampler and preamp input.
+set load_farads 5.3e-12
+set miller_farads 2e-12
+
+# OP-AMP FROM THE LOOP BENCH'S CIRCUIT
+# The loop deck prints its figures in the order code 0, full scale and, for
+# the phase margin only, sampling.
+proc amplifier {} {
+    global root dir header netlist
+    set text [read_file [file join $root benches loop.sp]]
+    set body [join [lrange [split $text \n] 1 end] \n]
+    write_file [file join $dir loop.sp] "* loop circuit for the model\n.include $header\n.include $netlist\n$body"
+    set log [ngspice [file join $dir loop.sp] [file join $dir loop.log]]
+
+    set gain [measured_all $log gain_db]
+    set gbw [measured_all $log gbw_mhz]
+    set margin [measured_all $log pm_deg]
+    if {[llength $gain] != 2 || [llength $gbw] != 2 || [llength $margin] != 3} {
+        fail "the loop deck printed [llength $gain] gains, [llength $gbw] GBWs and [llength $margin] phase margins, expected 2, 2 and 3"
+    }
+    return [dict create gain_zero [lindex $gain 0] gain_full [lindex $gain 1] \
+        gbw_zero [lindex $gbw 0] gbw_full [lindex $gbw 1] margin_zero [lindex $margin 0]]
+}
+
+# DC POINTS OF THE TRANSISTOR ARRAY
+# One dac_path, so the weights and the zero-trim sweep share one mismatch
+# draw. Each sweep point is one state of the gate lines:
+#   0        every leg to DUM
+#   1        as 0, SUM forced 10 mV higher, which gives Rf
+#   2..16    MSB cell K at trim 10000
+#   17..91   cell K with trim bit B added (B 0 to 3) or bit 4 cleared, 17 + 5K + B
+#   92..106  cell K at trim 10000 with the half step
+#   107..112 LSB leg J
+#   113      the extra unit
+# In these points the output amplifier follows VCM and SUM is forced to VCM
+# through a meter, so each leg's current is read at its operating point.
+# Then the loop is closed and the 1024 codes are swept at zero trim.
+set points 114
+
+proc at_point {number} {
+    return "u(0.5-abs(v(point)-$number))"
+}
+
+proc between {first last} {
+    return "u(v(point)-[expr {$first - 0.5}])*u([expr {$last + 0.5}]-v(point))"
+}
+
+proc phase_line {point_expression code_expression} {
+    return "v(phase)*($code_expression)+(1-v(phase))*($point_expression)"
+}
+
+proc gate_lines {} {
+    set lines {}
+    for {set cell 0} {$cell < 15} {incr cell} {
+        set first [expr {17 + 5 * $cell}]
+        set point "[at_point [expr {2 + $cell}]]+[between $first [expr {$first + 4}]]+[at_point [expr {92 + $cell}]]"
+        lappend lines {*}[gate_pair msb $cell [phase_line $point [msb_line code $cell]]]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines {*}[gate_pair lsb $bit [phase_line [at_point [expr {107 + $bit}]] [lsb_line code $bit]]]
+    }
+    lappend lines {*}[gate_pair extra "" [phase_line [at_point 113] 0]]
+    for {set cell 0} {$cell < 15} {incr cell} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set point [at_point [expr {17 + 5 * $cell + $bit}]]
+            if {$bit == 4} {
+                lappend lines {*}[gate_pair trim [expr {5 * $cell + $bit}] [phase_line "1-$point" 1]]
+            } else {
+                lappend lines {*}[gate_pair trim [expr {5 * $cell + $bit}] [phase_line $point 0]]
+            }
+        }
+    }
+    lappend lines {*}[gate_pair half "" [phase_line [between 92 106] 0]]
+    return $lines
+}
+
+proc transistor_points {{sweep_codes 1}} {
+    global dir header netlist core points
+    set lines [list "vsup vdd 0 {vdd}" "vpoint point 0 0" "vcode code 0 0" "vphase phase 0 0"]
+    lappend lines {*}[gate_lines]
+
+    # A source stands in for the preamp's bias diode, as in the dac bench.
+    lappend lines "vpre ib_pre 0 0.6" [solver_bridge]
+
+    # SUM forcing and the two amplifier connections, switched by alter
+    lappend lines \
+        "bforce force_src 0 v=v(vcm)+0.01*[at_point 1]" \
+        "vmeter force_src force 0" \
+        "rforce force sum 1" \
+        "rfollow inn_amp vout 1" \
+        "rloop inn_amp sum 1e12"
+
+    set deck [join [list \
+        "* dacsteercal leg currents and zero-trim codes" \
+        ".include $header" \
+        ".include $netlist" \
+        ".include $core" \
+        ".options reltol=1e-6" \
+        [pin_sources] \
+        [join $lines \n] \
+        "xpath [wrap [path_nodes {sum inn_amp dum dum}]] dac_path" \
+        ".control" \
+        "save v(vout) v(sum) v(vref) i(vmeter)" \
+        "dc vpoint 0 [expr {$points - 1}] 1" \
+        "wrdata [file join $dir legs.raw] v(vout) v(sum) v(vref) i(vmeter)" \
+        [expr {$sweep_codes ? [join [list \
+            "alter rforce 1e12" \
+            "alter rfollow 1e12" \
+            "alter rloop 1" \
+            "alter vphase dc = 1" \
+            "dc vcode 0 1023 1" \
+            "wrdata [file join $dir transistor.raw] v(vout)"] \n] : ""}] \
+        "quit" \
+        ".endc" \
+        ".end"] \n]
+    write_file [file join $dir transistor.sp] $deck
+    ngspice [file join $dir transistor.sp] [file join $dir transistor.log]
+}
+
+# LEG CONDUCTANCES
+# The meter feeds SUM with Rf's current and the array's. Point 1 moves SUM
+# alone, which gives Rf, and point 0's remainder is leakage common to all.
+proc conductances {} {
+    global dir points
+    set rows {}
+    foreach line [split [read_file [file join $dir legs.raw]] \n] {
+        if {[llength $line] != 8} continue
+        lassign $line point vout - sum - vref - meter
+        lappend rows [list $vout $sum $vref $meter]
+    }
+    if {[llength $rows] != $points} {
+        fail "legs.raw holds [llength $rows] points, expected $points"
+    }
+
+    lassign [lindex $rows 0] vout0 sum0 vref0 meter0
+    lassign [lindex $rows 1] vout1 sum1 vref1 meter1
+    set rf [expr {(($sum1 - $vout1) - ($sum0 - $vout0)) / ($meter1 - $meter0)}]
+    if {$rf < 1e3 || $rf > 4e3} {
+        fail [format "Rf came out as %.1f Ohm" $rf]
+    }
+    set leak [expr {$meter0 - ($sum0 - $vout0) / $rf}]
+
+    set g {}
+    foreach row $rows {
+        lassign $row vout sum vref meter
+        set array [expr {$meter - ($sum - $vout) / $rf - $leak}]
+        lappend g [expr {$array / ($sum - $vref)}]
+    }
+
+    set weights [dict create rf $rf]
+    for {set cell 0} {$cell < 15} {incr cell} {
+        set zero [lindex $g [expr {2 + $cell}]]
+        dict set weights g_zero_$cell $zero
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict set weights g_bit${bit}_$cell [expr {[lindex $g [expr {17 + 5 * $cell + $bit}]] - $zero}]
+        }
+        dict set weights g_bit4_$cell [expr {$zero - [lindex $g [expr {21 + 5 * $cell}]]}]
+        dict set weights g_half_$cell [expr {[lindex $g [expr {92 + $cell}]] - $zero}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set weights g_lsb_$bit [lindex $g [expr {107 + $bit}]]
+    }
+    dict set weights g_extra [lindex $g 113]
+    return $weights
+}
+
+# MODEL AMPLIFIER
+# Gain falls from code 0 to full scale as Rf and the array load the output,
+# which sets ro. GBW sets gm1 over the model's own Miller capacitor, and the
+# code-0 phase margin places the second pole, gm2 over the load.
+proc amplifier_parameters {loop weights} {
+    global load_farads miller_farads
+    set conductance 0.0
+    for {set cell 0} {$cell < 15} {incr cell} {
+        set conductance [expr {$conductance + [dict get $weights g_zero_$cell] + [dict get $weights g_half_$cell]}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set conductance [expr {$conductance + [dict get $weights g_lsb_$bit]}]
+    }
+    set load [expr {[dict get $weights rf] + 1.0 / $conductance}]
+
+    set gain_zero [expr {10 ** ([dict get $loop gain_zero] / 20.0)}]
+    set gain_full [expr {10 ** ([dict get $loop gain_full] / 20.0)}]
+    set ro [expr {$gain_zero > 1.001 * $gain_full ? $load * ($gain_zero / $gain_full - 1.0) : 1e9}]
+
+    set gbw [expr {[dict get $loop gbw_zero] * 1e6}]
+    set margin [expr {min(85.0, max(30.0, [dict get $loop margin_zero]))}]
+    set second_pole [expr {$gbw / tan((90.0 - $margin) * acos(-1) / 180.0)}]
+    set two_pi [expr {2 * acos(-1)}]
+    set gm1 [expr {$two_pi * $gbw * $miller_farads}]
+    set gm2 [expr {$two_pi * $second_pole * $load_farads}]
+    set r1 [expr {$gain_zero / ($gm1 * $gm2 * $ro)}]
+    return [dict create amp_gm1 $gm1 amp_r1 $r1 amp_gm2 $gm2 amp_ro $ro amp_cc $miller_farads]
+}
+
+proc parameter_lines {values} {
+    set lines {}
+    dict for {name value} $values {
+        lappend lines [format ".param %s=%.10g" $name $value]
+    }
+    return [join $lines \n]
+}
+
+# Corner parameters for decks that do not read the kit's models
+proc corner_lines {} {
+    global env
+    set lines [list ".temp $env(SIGNOFF_TEMP)" ".param vdd=$env(SIGNOFF_VDD)"]
+    foreach name {vref vcm} {
+        lappend lines ".param $name=$env(SIGNOFF_[string toupper $name])"
+    }
+    return [join $lines \n]
+}
+
+# MODEL OVER 1024 CODES
+# Trims are 75 wire values, trim[74] first, and half the half step's.
+proc model_sweep {parameters trims half name} {
+    global dir model
+    set lines [list "vsup vdd 0 {vdd}" "vcode code 0 0"]
+    for {set cell 0} {$cell < 15} {incr cell} {
+        lappend lines {*}[gate_pair msb $cell [msb_line code $cell]]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines {*}[gate_pair lsb $bit [lsb_line code $bit]]
+    }
+    lappend lines {*}[level_pair extra "" 0]
+    set bit 74
+    foreach value $trims {
+        lappend lines {*}[level_pair trim $bit $value]
+        incr bit -1
+    }
+    lappend lines {*}[level_pair half "" $half] "vpre ib_pre 0 0.6"
+    set deck [join [list \
+        "* dacsteercal model over every code" \
+        [corner_lines] \
+        [parameter_lines $parameters] \
+        ".include $model" \
+        [pin_sources] \
+        [join $lines \n] \
+        "xmodel [wrap [path_nodes]] dacsteercal_model" \
+        ".control" \
+        "save v(vout)" \
+        "dc vcode 0 1023 1" \
+        "wrdata [file join $dir $name.raw] v(vout)" \
+        "quit" \
+        ".endc" \
+        ".end"] \n]
+    write_file [file join $dir $name.sp] $deck
+    ngspice [file join $dir $name.sp] [file join $dir $name.log]
+    return [linearity::read [code_file [file join $dir $name.raw] [file join $dir $name.txt]]]
+}
+
+proc zero_trims {} {
+    set trims {}
+    for {set bit 74} {$bit >= 0} {incr bit -1} {
+        lappend trims [expr {$bit % 5 == 4}]
+    }
+    return $trims
+}
+
+proc report_parameters {loop weights} {
+    puts [format "amp_gain_db = %.3f" [dict get $loop gain_zero]]
+    puts [format "amp_gain_db = %.3f" [dict get $loop gain_full]]
+    puts [format "amp_gbw_mhz = %.3f" [dict get $loop gbw_zero]]
+    puts [format "rf_kohm = %.5f" [expr {[dict get $weights rf] / 1e3}]]
+    set lsb [expr {[dict get $weights g_lsb_0] * [dict get $weights rf] * 0.5e3}]
+    puts [format "lsb_leg0_mv = %.5f" $lsb]
+}
+
+# AGREEMENT
+if {$mode eq "agreement"} {
+    set loop [amplifier]
+    transistor_points
+    set weights [conductances]
+    set parameters [dict merge $weights [amplifier_parameters $loop $weights]]
+    write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
+    set modelled [linearity::measure [model_sweep $parameters [zero_trims] 0 model]]
+    set transistor [linearity::measure [linearity::read [code_file [file join $dir transistor.raw] [file join $dir transistor.txt]]]]
+    lassign [linearity::difference [dict get $modelled inl] [dict get $transistor inl]] error code
+
+    report_parameters $loop $weights
+    puts [format "transistor_inl_lsb = %.4f" [expr {abs([dict get $transistor inl_worst])}]]
+    puts [format "model_inl_lsb = %.4f" [expr {abs([dict get $modelled inl_worst])}]]
+    puts [format "inl_error_code = %d" $code]
+    puts [format "inl_error_lsb = %.4f" [expr {abs($error)}]]
+    puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+    exit 0
+}
+
+# CALIBRATION AND SINE, MODEL WITH THE LOGIC
+# Clock edges are at 50 ns + k x 100 ns and reset is released at 2.02 us, so
+# calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us
+# (500 kS/s): 1024 samples holding 21 cycles of a full-scale sine, which puts
+# it at 10.25 kHz, coherent with the record. VOUT is read 1.9 us after each
+# load. The comparator is ideal but for the preamp's pole, so this shows the
+# search, the trim range and the output amplifier's settling, not noise.
+set period 100e-9
+set release 2.02e-6
+set first_load 28.05e-6
+set update 2e-6
+set samples 1024
+set cycles 21
+set stop [expr {$first_load + $samples * $update}]
+set trim_read 27.5e-6
+
+proc sine_codes {} {
+    global samples cycles
+    set codes {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set phase [expr {2.0 * acos(-1) * $cycles * $index / $samples}]
+        lappend codes [expr {int(round(511.5 + 511.5 * sin($phase)))}]
+    }
+    return $codes
+}
+
+# Code and load as a d_source vector file, load first, then code[9] to code[0]
+proc load_vectors {codes path} {
+    global first_load update
+    set lines [list "0 0s [join [lrepeat 10 0s]]"]
+    set index 0
+    foreach code $codes {
+        set edge [expr {$first_load + $index * $update}]
+        set bits {}
+        for {set bit 9} {$bit >= 0} {incr bit -1} {
+            lappend bits "[expr {($code >> $bit) & 1}]s"
+        }
+        lappend lines [format "%.9e 0s %s" [expr {$edge - 40e-9}] [join $bits]]
+        lappend lines [format "%.9e 1s %s" [expr {$edge - 30e-9}] [join $bits]]
+        lappend lines [format "%.9e 0s %s" [expr {$edge + 40e-9}] [join $bits]]
+        incr index
+    }
+    write_file $path "[join $lines \n]\n"
+}
+
+proc calibration_run {parameters codes} {
+    global dir model library period release stop trim_read vdd
+    load_vectors $codes [file join $dir loads.txt]
+
+    set inputs [concat d_cmp d_load [bus d_code 9] d_rst_n d_clk]
+    set outputs [concat d_strobe d_cal_done d_az d_sample d_half [bus d_trim 74] d_extra [bus d_lsb 5] [bus d_msb 14]]
+    set analog [concat cal_done sample halfp [bus trimp 74] extrap [bus lsbp 5] [bus msbp 14]]
+    set bridged [concat d_cal_done d_sample d_half [bus d_trim 74] d_extra [bus d_lsb 5] [bus d_msb 14]]
+
+    # The model reads only the SUM-side line of each pair.
+    set nodes {}
+    foreach node [path_nodes] {
+        if {[regexp {^(msbn|lsbn|trimn)\d+$|^(extran|halfn)$} $node]} {
+            set node 0
+        }
+        lappend nodes $node
+    }
+
+    set lines [list \
+        "vsup vdd 0 {vdd}" \
+        "vpre ib_pre 0 0.6" \
+        "vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)" \
+        "rclk clk_src clk 50" \
+        "vrst rst_src 0 pwl(0 0 $release 0 [expr {$release + 1e-9}] {vdd})" \
+        "rrst rst_src rst_n 50" \
+        "* logic through d_cosim" \
+        "aclock \[clk rst_n\] \[d_clk d_rst_n\] to_digital" \
+        ".model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})" \
+        "aloads \[[join [concat d_load [bus d_code 9]]]\] load_source" \
+        ".model load_source d_source(input_file=\"[file join $dir loads.txt]\")" \
+        ".model dac_ctrl_logic d_cosim simulation=\"$library\"" \
+        "alogic \[[join $inputs]\]\n+ \[[join $outputs]\] dac_ctrl_logic" \
+        "abridge \[[join $bridged]\]\n+ \[[join $analog]\] to_analog" \
+        ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)" \
+        "* sampler, preamp and latch" \
+        "nsample vout hold sample switch" \
+        ".model switch track_switch threshold={vdd/2}" \
+        "chold hold 0 10p" \
+        "npre vout hold pre preamp" \
+        ".model preamp preamp_pole" \
+        "adecide \[pre\] \[d_pre\] decision" \
+        ".model decision adc_bridge(in_low=-1e-4 in_high=1e-4)" \
+        "ainvert d_strobe d_latch_clock invert" \
+        ".model invert d_inverter" \
+        "alatch d_pre d_latch_clock NULL NULL d_cmp d_cmp_bar latch" \
+        ".model latch d_dff"]
+
+    set measures [list "meas tran t_done when v(cal_done)=[expr {$vdd / 2}] rise=1"]
+    foreach node [concat [bus trimp 74] halfp] {
+        lappend measures "meas tran $node find v($node) at=$trim_read"
+    }
+
+    set deck [join [list \
+        "* dacsteercal model with the logic, calibration and sine" \
+        [corner_lines] \
+        [parameter_lines $parameters] \
+        ".include $model" \
+        ".options xtrtol=7" \
+        [pin_sources] \
+        [join $lines \n] \
+        "xmodel [wrap $nodes] dacsteercal_model" \
+        ".control" \
+        "save v(vout) v(cal_done) v(halfp) [join [lmap node [bus trimp 74] {string cat "v(" $node ")"}] { }]" \
+        "tran $period $stop 0 50n" \
+        [join $measures \n] \
+        "linearize v(vout)" \
+        "wrdata [file join $dir sine.raw] v(vout)" \
+        "quit" \
+        ".endc" \
+        ".end"] \n]
+    write_file [file join $dir calibration.sp] $deck
+    return [ngspice [file join $dir calibration.sp] [file join $dir calibration.log]]
+}
+
+set loop [amplifier]
+transistor_points 0
+set weights [conductances]
+set parameters [dict merge $weights [amplifier_parameters $loop $weights]]
+write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
+
+set codes [sine_codes]
+set log [calibration_run $parameters $codes]
+set edge0 [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
+set cal_cycles [expr {round(([measured $log t_done] - $edge0) / $period)}]
+set trims {}
+foreach node [bus trimp 74] {
+    lappend trims [expr {[measured $log $node] > $vdd / 2 ? 1 : 0}]
+}
+set half [expr {[measured $log halfp] > $vdd / 2 ? 1 : 0}]
+if {!$half} {
+    fail "the half step is off after calibration"
+}
+
+# SINE SAMPLES
+# linearize leaves points on the 100 ns grid, so each read time is a point.
+set grid {}
+foreach line [split [read_file [file join $dir sine.raw]] \n] {
+    if {[llength $line] == 2} {
+        lappend grid [lindex $line 1]
+    }
+}
+set record {}
+for {set index 0} {$index < $samples} {incr index} {
+    set point [expr {int(round(($first_load + $index * $update + 1.9e-6) / $period))}]
+    if {$point >= [llength $grid]} {
+        fail "the transient ends before sample $index"
+    }
+    lappend record [lindex $grid $point]
+}
+lassign [spectrum::sfdr $record $cycles] sfdr spur_bin
+
+set calibrated [linearity::measure [model_sweep $parameters $trims 1 calibrated]]
+set untrimmed [linearity::measure [model_sweep $parameters [zero_trims] 0 untrimmed]]
+
+report_parameters $loop $weights
+puts "cal_cycles = $cal_cycles"
+for {set cell 0} {$cell < 15} {incr cell} {
+    set wire 0
+    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
+        incr wire [expr {$value * $weight}]
+    }
+    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
+}
+puts [linearity::report $calibrated]
+puts [linearity::report $untrimmed untrimmed]
+puts [format "sfdr_dbc = %.2f" $sfdr]
+puts [format "spur_bin = %d" $spur_bin]
+puts [format "sine_khz = %.3f" [expr {$cycles / ($samples * $update) / 1e3}]]
+puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
