@@ -21,7 +21,7 @@ The plan was reviewed before design work against the requirements alone. Each fi
      - The rule that a cell above the sample clears its trial bit was applied to a two's-complement trim. Setting the top bit then lowers the cell, so a cell that needs +1 LSB ends at -0.25 LSB and leaves 1.1 LSB of DNL at its carry.
      - serious
      - the search works on the offset-binary wire code from 10000, and two's complement is used only where a trim is reported
-     - the dac bench prints the trims found, and the fixed seeds give cells that need both signs; dnl rows at every corner
+     - the dac bench prints the trims found, and the fixed seeds give cells that need both signs; logic_bench row (logic testbench with cells that need +2 and -2 LSB and both ends of the trim range); dnl rows at every corner
    * - 3
      - At two cycles a decision the latch fires 150 ns after a trim change. With a 4 MHz op-amp and a 3 MHz preamp 18% of a 2 LSB step is left, so a cell within 0.36 LSB of the threshold takes the wrong bit, which a floor search cannot undo.
      - serious
@@ -88,12 +88,12 @@ The first landing was read again as a design review, with runs on copies of its 
      - A latch clocked on every cycle after calibration kicks VOUT through the preamp input pair at every clock edge, 1.6 to 2.0 LSB peak to peak, so no settling figure can be met and VOUT carries a 10 MHz spur.
      - serious
      - the logic parks the latch in reset from cal_done on, with sample and az low
-     - settling row; vout_ripple row (dac.vout_ripple_lsb, at most 0.1 LSB over the last 0.5 us of each hold) at every corner and sample
+     - settling row; vout_ripple row (dac.vout_ripple_lsb, at most 0.1 LSB over the last 0.5 us of each hold) at every corner and sample; logic_bench row (strobe high, sample and az low from cal_done on)
    * - 13
      - A strobe made as a registered copy of the clock can toggle only every second cycle, which breaks the 4, 3, 3, 3, 2 decision schedule.
      - serious
      - strobe is combinational, clk OR a flop output that changes only while clk is high
-     - cal_time row; the logic testbench (not built yet)
+     - cal_time row; logic_bench row (the logic testbench checks every strobe fall against the schedule)
    * - 14
      - The DC deck's own 600 s time-out stopped every dac run in its second sweep of 1024 codes, so no INL or DNL was printed.
      - serious
@@ -108,7 +108,7 @@ The first landing was read again as a design review, with runs on copies of its 
      - With strobe = clk OR cal_done the latch still fires every cycle during the search, and its reset kick 50 ns before a counted strobe leaves 0.14 LSB, a common offset of about 0.53 LSB of DNL at every carry.
      - serious
      - park is low only in the last cycle of each decision, so the latch fires 75 times and its reset kick coincides with the next trial change
-     - dnl rows; trimstep bench; the logic testbench (not built yet)
+     - dnl rows; trimstep bench; logic_bench row (exactly 75 strobe falls before cal_done and none after it)
    * - 17
      - Eight dac runs of a 7.6 minute transient and two 5.4 minute DC sweeps, with the power transient beside them, take about 25 minutes of CI on 8 cores before layout and faults.
      - serious

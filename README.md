@@ -72,7 +72,7 @@ signoff/msb_array.toml judges the drawn array alone: DRC in KLayout and Magic, L
 | `make results` | writes the table above from the last sign-off run |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
 
-The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic, KLayout (with its Python, for the layout plot), tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make) where they are missing.
+The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog 13 (iverilog and vvp, in /usr/local/bin on the machine image, for the logic testbenches), Magic, KLayout (with its Python, for the layout plot), tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make) where they are missing.
 
 ## Planted faults
 
@@ -82,6 +82,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|
 | opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
 | bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
+| logic_search_sign | dacsteercal | the trim search in dac_ctrl takes cmp for the trial bit instead of its inverse | logic_bench (logic bench) |
 | narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |
 
 ## Tree
@@ -92,7 +93,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | spice/ | dac_core.spice, the hand-written levels above the leaves: dac_path (array, both amplifiers, Rf and bias, with the amplifiers' inverting inputs as ports for the loop benches) and dac_core (dac_path with the drivers and the comparator) |
 | layout/ | msb_array.tcl, the Magic script that draws and extracts the MSB array |
 | rtl/ | dac_ctrl.sv and its d_cosim wrapper |
-| benches/ | the dac command bench (Tcl) and the plain ngspice decks of the other benches |
+| benches/ | the dac and logic command benches (Tcl), the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches |
 | tools/ | the netlister, the d_cosim build, the INL/DNL extractor, the results table, the crossings runner and the layout plot |
 | signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
 | tests/ | tcltest suite and its inputs, and the planted faults in tests/faults/ |
