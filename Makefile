@@ -1,6 +1,6 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim layout sim test signoff unit results crossings clean
+.PHONY: all netlists cosim layout sim test signoff unit results crossings flow clean
 
 all: netlists cosim layout
 
@@ -43,6 +43,11 @@ test: all
 
 results:
 	tclsh tools/results.tcl
+
+# LOGIC FLOW
+# The stock OpenROAD flow on dac_ctrl into build/flow, with the flow bench's figures
+flow:
+	tclsh flow/run.tcl
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,203 @@
+set flow_dir [file dirname [file normalize [info script]]]
+
+# SIGN-OFF CORNERS
+# The flow repairs at ss_n40C_1v28 and ff_n40C_1v95 (config.mk). Both slow
+# libraries are timed here, since at a low supply either can be the slower one.
+# Each corner takes the kit's extraction rules of its own direction.
+set timing_corners {
+    ss_100C_1v40 max
+    ss_n40C_1v28 max
+    ff_n40C_1v95 min
+}
+set power_corner {tt_025C_1v80 nom}
+
+proc fail {message} {
+    puts "flow: $message"
+    exit 1
+}
+
+# CORNER SESSION
+# openroad runs this file too, once for each corner, with one library and one
+# extraction, so the forwarded clock's latency never mixes two corners.
+if {[info commands ::sta::worst_slack_cmd] ne ""} {
+    set results $env(DAC_CTRL_RESULTS)
+    set corner $env(DAC_CTRL_CORNER)
+    set spef $env(DAC_CTRL_SPEF)
+
+    read_db $results/6_final.odb
+    read_liberty $env(DAC_CTRL_LIB)
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file $env(DAC_CTRL_RULES)
+    write_spef $spef
+    read_spef $spef
+
+    # A load set after the parasitics is timed wrongly until they are read again.
+    set ::clock_tree_built 1
+    read_sdc $flow_dir/constraint.sdc
+    read_spef $spef
+
+    sta::redirect_string_begin
+    check_setup -verbose
+    set unconstrained [sta::redirect_string_end]
+    foreach line [split [string trim $unconstrained] \n] {
+        puts "check_setup at $corner: [string trim $line]"
+    }
+
+    if {$env(DAC_CTRL_ROLE) eq "power"} {
+        sta::redirect_string_begin
+        report_power -digits 5
+        set report [sta::redirect_string_end]
+        puts $report
+        if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $report -> watts]} {
+            fail "no total in report_power at $corner"
+        }
+        puts "result $corner power [expr {$watts * 1e6}]"
+        exit 0
+    }
+
+    foreach side {max min} {
+        set slack [sta::worst_slack_cmd $side]
+        if {abs($slack) > 1.0} {
+            fail "no constrained $side path at $corner"
+        }
+        set worst($side) [expr {$slack * 1e9}]
+    }
+    report_checks -path_delay max -format full_clock_expanded
+    report_checks -path_delay min -format full_clock_expanded
+
+    sta::redirect_string_begin
+    report_check_types -max_slew -max_capacitance -max_fanout -violators
+    set electrical [sta::redirect_string_end]
+    puts $electrical
+    puts "result $corner setup $worst(max) hold $worst(min) electrical [regexp -all {VIOLATED} $electrical]"
+    exit 0
+}
+
+# FLOW
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)] || ![file isdirectory $env($name)]} {
+        fail "$name does not name a folder"
+    }
+}
+foreach tool {make openroad yosys} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not installed"
+    }
+}
+
+if {[info exists env(SIGNOFF_DIR)]} {
+    set work [file join $env(SIGNOFF_DIR) flow]
+} else {
+    set work [file join [file dirname $flow_dir] build flow]
+}
+file delete -force $work
+file mkdir $work/timing
+set results $work/results/sky130hd/dac_ctrl/base
+set reports $work/reports/sky130hd/dac_ctrl/base
+set logs $work/logs/sky130hd/dac_ctrl/base
+
+# The flow runs from the work folder, since some of its steps write to the
+# current folder.
+set stamp $work/flow.start
+close [open $stamp w]
+set start [clock seconds]
+if {[catch {
+    exec make -C $work -f $env(FLOW_HOME)/Makefile FLOW_HOME=$env(FLOW_HOME) \
+        DESIGN_CONFIG=$flow_dir/config.mk WORK_HOME=$work >& $work/flow.log
+}]} {
+    puts [exec tail -n 30 $work/flow.log]
+    fail "the flow stopped, see $work/flow.log"
+}
+set minutes [expr {([clock seconds] - $start) / 60.0}]
+puts [format "flow run time: %.1f min" $minutes]
+
+set written [exec find $env(FLOW_HOME) -newer $stamp]
+if {$written ne ""} {
+    fail "the flow wrote into FLOW_HOME: $written"
+}
+if {![file exists $results/6_final.odb]} {
+    fail "no routed design $results/6_final.odb"
+}
+
+# SIZE
+proc read_file {path} {
+    if {![file exists $path]} {
+        fail "missing $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc metric {path key} {
+    if {![regexp "\"$key\": (\[-0-9.eE+\]+)" [read_file $path] -> value]} {
+        fail "no $key in $path"
+    }
+    return $value
+}
+
+set statistics [read_file $reports/synth_stat.txt]
+if {![regexp -line {^\s*(\d+)\s+([0-9.]+)\s+cells$} $statistics -> cells area]} {
+    fail "no cell count in synth_stat.txt"
+}
+puts "after synthesis: $cells cells, $area um2"
+set final $logs/6_report.json
+puts [format "routed: %d cells (%d flip-flops, %d tap cells, fill not counted), %.0f um2 of cells, %.0f um2 of core" \
+    [metric $final finish__design__instance__count__stdcell] \
+    [metric $final finish__design__instance__count__class:sequential_cell] \
+    [metric $final finish__design__instance__count__class:tap_cell] \
+    [metric $final finish__design__instance__area__stdcell] \
+    [metric $final finish__design__core__area]]
+
+# ROUTING VIOLATIONS
+# The router's own count, checked against the entries of its DRC report
+set violations [metric $logs/5_2_route.json detailedroute__route__drc_errors]
+set entries [regexp -all -line {^\s*violation type:} [read_file $reports/5_route_drc.rpt]]
+if {$entries != $violations} {
+    fail "the router counts $violations violations and its report lists $entries"
+}
+
+# TIMING AND POWER
+proc session {corner direction role} {
+    global env work results flow_dir
+    set env(DAC_CTRL_RESULTS) $results
+    set env(DAC_CTRL_CORNER) $corner
+    set env(DAC_CTRL_ROLE) $role
+    set env(DAC_CTRL_LIB) $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
+    set env(DAC_CTRL_RULES) $env(PDK_ROOT)/sky130A/libs.tech/openlane/rules.openrcx.sky130A.$direction.calibre
+    set env(DAC_CTRL_SPEF) $work/timing/$corner.spef
+    set log $work/timing/$corner.log
+    if {[catch {exec openroad -no_init -exit -threads 2 $flow_dir/run.tcl >& $log}]} {
+        puts [exec tail -n 20 $log]
+        fail "timing at $corner stopped, see $log"
+    }
+    if {![regexp -line "^result $corner (.*)\$" [read_file $log] -> values]} {
+        fail "no result in $log"
+    }
+    foreach line [split [read_file $log] \n] {
+        if {[string match "check_setup at*" $line]} {
+            puts $line
+        }
+    }
+    return $values
+}
+
+set setup_worst {}
+set hold_worst {}
+foreach {corner direction} $timing_corners {
+    set values [session $corner $direction timing]
+    if {![string is double -strict [dict get $values setup]] || ![string is double -strict [dict get $values hold]]} {
+        fail "slack at $corner cannot be read: $values"
+    }
+    puts [format "slack at %s: setup %.3f ns hold %.3f ns, %d slew, load or fanout violations" \
+        $corner [dict get $values setup] [dict get $values hold] [dict get $values electrical]]
+    lappend setup_worst [dict get $values setup]
+    lappend hold_worst [dict get $values hold]
+}
+set power [dict get [session {*}$power_corner power] power]
+
+puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}$setup_worst]]
+puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold_worst]]
+puts "drc_violations = $violations"
+puts [format "logic_power_uw = %.1f" $power]

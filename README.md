@@ -71,8 +71,9 @@ signoff/msb_array.toml judges the drawn array alone: DRC in KLayout and Magic, L
 | `make test` | what CI runs: `signoff run` on signoff/msb_array.toml and on signoff/dacsteercal.toml, then the tcltest suite |
 | `make results` | writes the table above from the last sign-off run |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
+| `make flow` | takes dac_ctrl through the stock OpenROAD flow on sky130hd into build/flow and prints its worst slack at the slow and fast corners, the router's violations and the logic's power at tt (doc/notes/flow.md) |
 
-The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic, KLayout (with its Python, for the layout plot), tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make) where they are missing.
+The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic, KLayout (with its Python, for the layout plot), OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make, and GNU time for the OpenROAD flow) where they are missing.
 
 ## Planted faults
 
@@ -92,6 +93,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | spice/ | dac_core.spice, the hand-written levels above the leaves: dac_path (array, both amplifiers, Rf and bias, with the amplifiers' inverting inputs as ports for the loop benches) and dac_core (dac_path with the drivers and the comparator) |
 | layout/ | msb_array.tcl, the Magic script that draws and extracts the MSB array |
 | rtl/ | dac_ctrl.sv and its d_cosim wrapper |
+| flow/ | the OpenROAD flow's configuration, SDC, post-CTS step and run.tcl, which runs the flow and times the routed logic |
 | benches/ | the dac command bench (Tcl) and the plain ngspice decks of the other benches |
 | tools/ | the netlister, the d_cosim build, the INL/DNL extractor, the results table, the crossings runner and the layout plot |
 | signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
