@@ -65,11 +65,42 @@ if {[info commands ::sta::worst_slack_cmd] ne ""} {
     report_checks -path_delay max -format full_clock_expanded
     report_checks -path_delay min -format full_clock_expanded
 
+    # STROBE GATE
+    # The timer infers no gating check at the gate that forms strobe, so park
+    # is held against clk there from the derated arrivals. It must move after
+    # clk rises and settle before clk falls, or strobe glitches.
+    set pin [get_pins -of_objects [get_nets strobe] -filter "direction==output"]
+    while {[llength [set inputs [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction==input"]]] == 1} {
+        set pin [get_pins -of_objects [get_nets -of_objects $inputs] -filter "direction==output"]
+    }
+    set clock_pins {}
+    set enable_pins {}
+    foreach input $inputs {
+        if {[sta::is_clock $input]} {
+            lappend clock_pins $input
+        } else {
+            lappend enable_pins $input
+        }
+    }
+    if {[llength $clock_pins] != 1 || [llength $enable_pins] != 1} {
+        fail "no gate of clk and one enable ahead of strobe at $corner"
+    }
+    lassign $clock_pins clock_pin
+    lassign $enable_pins enable_pin
+    set gate_hold [expr {min([get_property $enable_pin arrival_min_rise], [get_property $enable_pin arrival_min_fall])
+        - [get_property $clock_pin arrival_max_rise]}]
+    set gate_setup [expr {[get_property $clock_pin arrival_min_fall]
+        - max([get_property $enable_pin arrival_max_rise], [get_property $enable_pin arrival_max_fall])}]
+    puts [format "strobe gate %s: %s moves %.3f ns after clk rises and settles %.3f ns before it falls" \
+        [get_full_name $pin] [get_full_name $enable_pin] $gate_hold $gate_setup]
+    set worst(max) [expr {min($worst(max), $gate_setup)}]
+    set worst(min) [expr {min($worst(min), $gate_hold)}]
+
     sta::redirect_string_begin
     report_check_types -max_slew -max_capacitance -max_fanout -violators
     set electrical [sta::redirect_string_end]
     puts $electrical
-    puts "result $corner setup $worst(max) hold $worst(min) electrical [regexp -all {VIOLATED} $electrical]"
+    puts "result $corner setup $worst(max) hold $worst(min) gate_setup $gate_setup gate_hold $gate_hold electrical [regexp -all {VIOLATED} $electrical]"
     exit 0
 }
 
@@ -190,8 +221,9 @@ foreach {corner direction} $timing_corners {
     if {![string is double -strict [dict get $values setup]] || ![string is double -strict [dict get $values hold]]} {
         fail "slack at $corner cannot be read: $values"
     }
-    puts [format "slack at %s: setup %.3f ns hold %.3f ns, %d slew, load or fanout violations" \
-        $corner [dict get $values setup] [dict get $values hold] [dict get $values electrical]]
+    puts [format "slack at %s: setup %.3f ns hold %.3f ns (strobe gate: setup %.3f ns hold %.3f ns), %d slew, load or fanout violations" \
+        $corner [dict get $values setup] [dict get $values hold] [dict get $values gate_setup] [dict get $values gate_hold] \
+        [dict get $values electrical]]
     lappend setup_worst [dict get $values setup]
     lappend hold_worst [dict get $values hold]
 }
