@@ -1,6 +1,6 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim model layout sim test signoff unit results crossings flow clean
+.PHONY: all netlists cosim model layout sim test signoff unit results datasheet crossings flow clean
 
 all: netlists cosim model layout
 
@@ -47,6 +47,11 @@ test: all
 
 results:
 	tclsh tools/results.tcl
+
+# DATASHEET
+# Tables and plots of doc/datasheet.md from the last sign-off run, which RUN names
+datasheet:
+	tclsh tools/datasheet.tcl --run "$(RUN)"
 
 # LOGIC FLOW
 # The stock OpenROAD flow on dac_ctrl into build/flow, with the flow bench's figures

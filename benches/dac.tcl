@@ -10,14 +10,6 @@ set bench dac
 source [file join $root tools linearity.tcl]
 source [file join $root benches deck.tcl]
 
-set started [clock milliseconds]
-set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set library [file join $root build cosim dac_ctrl_cosim.so]
-set core [file join $root spice dac_core.spice]
-
 # TIMELINE
 # Clock edges are at 50 ns + k x 100 ns. Calibration ends 244 cycles after
 # the first edge after reset release, near 31.45 us. Codes are loaded on the
@@ -138,6 +130,14 @@ set tran_deck [join [list \
     ".endc" \
     ".end"] \n]
 write_file [file join $dir tran.sp] $tran_deck
+
+# The datasheet's plots find the reset release and the loads here
+set timeline [list [format "release %.4e" $release]]
+foreach edge $load_edges code $load_codes {
+    lappend timeline [format "load %.4e %d" $edge $code]
+}
+write_file [file join $dir timeline.txt] "[join $timeline \n]\n"
+
 set tran [ngspice [file join $dir tran.sp] [file join $dir tran.log]]
 
 # POWER FROM VDD AND VREF
@@ -222,13 +222,7 @@ set hold_droop_uv [expr {abs([measured $tran hold_last] - [measured $tran hold_f
 
 # TRANSIENT FIGURES
 puts "cal_cycles = $cal_cycles"
-for {set cell 0} {$cell < 15} {incr cell} {
-    set wire 0
-    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
-        incr wire [expr {$value * $weight}]
-    }
-    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
-}
+report_trims $trims
 foreach code {511 512} {
     set error [expr {abs(([dict get $settled $code] - [dict get $settled 0]) / $lsb - $code)}]
     puts [format "step_error_lsb = %.4f" $error]
@@ -249,19 +243,7 @@ flush stdout
 
 set dc_lines {}
 lappend dc_lines "vsup vdd 0 {vdd}" "vsweep code 0 0"
-for {set k 0} {$k < 15} {incr k} {
-    lappend dc_lines {*}[gate_pair msb $k [msb_line code $k]]
-}
-for {set j 0} {$j < 6} {incr j} {
-    lappend dc_lines {*}[gate_pair lsb $j [lsb_line code $j]]
-}
-lappend dc_lines {*}[level_pair extra "" 0]
-set bit 74
-foreach value $trims {
-    lappend dc_lines {*}[level_pair trim $bit $value]
-    incr bit -1
-}
-lappend dc_lines {*}[level_pair half "" 1]
+lappend dc_lines {*}[sweep_lines code $trims 1]
 
 # A source stands in for the preamp's bias diode (0.58 V at tt), since the
 # sink current it draws does not reach VOUT.

@@ -1,5 +1,15 @@
 # Deck writing and ngspice runs shared by the command benches. The bench
-# sets ::bench to its own name before sourcing this file.
+# sets ::bench to its own name and ::root to the project before sourcing
+# this file.
+
+# RUN
+set started [clock milliseconds]
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set core [file join $root spice dac_core.spice]
+set library [file join $root build cosim dac_ctrl_cosim.so]
 
 proc fail {message} {
     puts stderr "$::bench: $message"
@@ -121,6 +131,38 @@ proc msb_line {node cell} {
 proc lsb_line {node bit} {
     set weight [expr {1 << $bit}]
     return "floor(v($node)/$weight+1e-6)-2*floor(v($node)/[expr {2 * $weight}]+1e-6)"
+}
+
+# Gate lines of a sweep over the code on NODE, with the extra unit off, the
+# trims as 75 wire values (trim[74] first) and the half step on or off
+proc sweep_lines {node trims half} {
+    set lines {}
+    for {set cell 0} {$cell < 15} {incr cell} {
+        lappend lines {*}[gate_pair msb $cell [msb_line $node $cell]]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines {*}[gate_pair lsb $bit [lsb_line $node $bit]]
+    }
+    lappend lines {*}[level_pair extra "" 0]
+    set bit 74
+    foreach value $trims {
+        lappend lines {*}[level_pair trim $bit $value]
+        incr bit -1
+    }
+    lappend lines {*}[level_pair half "" $half]
+    return $lines
+}
+
+# TRIM FIGURES
+# Each cell's trim in LSB from its five wire values, offset binary about 10000
+proc report_trims {trims} {
+    for {set cell 0} {$cell < 15} {incr cell} {
+        set wire 0
+        foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
+            incr wire [expr {$value * $weight}]
+        }
+        puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
+    }
 }
 
 # The sign-off start-up file puts ngspice in HSPICE compatibility mode, where

@@ -11,14 +11,7 @@ source [file join $root tools linearity.tcl]
 source [file join $root tools spectrum.tcl]
 source [file join $root benches deck.tcl]
 
-set started [clock milliseconds]
-set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
-set core [file join $root spice dac_core.spice]
 set model [file join $root model dacsteercal.spice]
-set library [file join $root build cosim dac_ctrl_cosim.so]
 
 # Load at VOUT that the model's second pole sees: the bench's 5 pF, the
 # wire estimate and about 0.2 pF of sampler and preamp input.
@@ -239,19 +232,7 @@ proc corner_lines {} {
 proc model_sweep {parameters trims half name} {
     global dir model
     set lines [list "vsup vdd 0 {vdd}" "vcode code 0 0"]
-    for {set cell 0} {$cell < 15} {incr cell} {
-        lappend lines {*}[gate_pair msb $cell [msb_line code $cell]]
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines {*}[gate_pair lsb $bit [lsb_line code $bit]]
-    }
-    lappend lines {*}[level_pair extra "" 0]
-    set bit 74
-    foreach value $trims {
-        lappend lines {*}[level_pair trim $bit $value]
-        incr bit -1
-    }
-    lappend lines {*}[level_pair half "" $half] "vpre ib_pre 0 0.6"
+    lappend lines {*}[sweep_lines code $trims $half] "vpre ib_pre 0 0.6"
     set deck [join [list \
         "* dacsteercal model over every code" \
         [corner_lines] \
@@ -470,13 +451,7 @@ set untrimmed [linearity::measure [model_sweep $parameters [zero_trims] 0 untrim
 
 report_parameters $loop $weights
 puts "cal_cycles = $cal_cycles"
-for {set cell 0} {$cell < 15} {incr cell} {
-    set wire 0
-    foreach value [lrange [lreverse $trims] [expr {5 * $cell}] [expr {5 * $cell + 4}]] weight {1 2 4 8 16} {
-        incr wire [expr {$value * $weight}]
-    }
-    puts [format "trim_cell%02d_lsb = %.2f" $cell [expr {($wire - 16) * 0.25}]]
-}
+report_trims $trims
 puts [linearity::report $calibrated]
 puts [linearity::report $untrimmed untrimmed]
 puts [format "sfdr_dbc = %.2f" $sfdr]

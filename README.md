@@ -21,6 +21,8 @@ Every leg of the array is a res_high_po resistor from VREF to a switch node, and
  bias (constant-gm with start-up) ──► output opamp, buffer opamp, preamp
 ```
 
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, calibration sequence, every row's typical and worst figures, the power with the logic's share, and plots of linearity, settling, calibration and the MSB array layout.
+
 ## Results
 
 <!-- results begin -->
@@ -65,15 +67,16 @@ signoff/msb_array.toml judges the drawn array alone: DRC in KLayout and Magic, L
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into build/xschem, builds the logic for ngspice's d_cosim into build/cosim, and draws and extracts the MSB array (`make layout`) |
+| `make` | netlists the xschem leaves into build/xschem, builds the logic for ngspice's d_cosim into build/cosim, compiles the Verilog-A model with OpenVAF into build/model, and draws and extracts the MSB array (`make layout`) |
 | `make layout` | runs layout/msb_array.tcl in Magic into build/layout, prints the floorplan, gradient and SUM/DUM bus report (the build fails above 1 Ohm), and redraws doc/msb_array.png with KLayout |
 | `make sim` | runs the dac bench at the typical corner and prints its figures |
 | `make test` | what CI runs: `signoff run` on signoff/msb_array.toml and on signoff/dacsteercal.toml, then the tcltest suite |
 | `make results` | writes the table above from the last sign-off run |
+| `make datasheet RUN="..."` | writes the datasheet's row and power tables and its plots (doc/inl_dnl.png, doc/step.png, doc/calibration.png) from the last sign-off run, which RUN names in the text. It needs gnuplot and runs outside CI. |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
 | `make flow` | takes dac_ctrl through the stock OpenROAD flow on sky130hd into build/flow and prints its worst slack at the slow and fast corners, the router's violations and the logic's power at tt (doc/notes/flow.md) |
 
-The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog 13 (iverilog and vvp, in /usr/local/bin on the machine image, for the logic testbenches), Magic, KLayout (with its Python, for the layout plot), OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, tclsh with tcllib, and the sky130A kit under $PDK_ROOT. .ci/run installs the Debian packages it calls (tcl, tcllib, make, and GNU time for the OpenROAD flow) where they are missing.
+The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, xschem, Verilator, Icarus Verilog 13 (iverilog and vvp, in /usr/local/bin on the machine image, for the logic testbenches), Magic, KLayout (with its Python, for the layout plot), OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, tclsh with tcllib, and the sky130A kit under $PDK_ROOT. `make datasheet` also needs gnuplot (Debian package gnuplot-nox). .ci/run installs the Debian packages it calls (tcl, tcllib, make, and GNU time for the OpenROAD flow) where they are missing.
 
 ## Planted faults
 
@@ -82,6 +85,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
+| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 78.7 dB to 78.8 and 61.1 dB at tt, sample 1), and the model's INL then misses the transistors'. | model_agreement (model bench) |
 | bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
 | logic_search_sign | dacsteercal | the trim search in dac_ctrl takes cmp for the trial bit instead of its inverse | logic_bench (logic bench) |
 | narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |
@@ -94,9 +98,10 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | spice/ | dac_core.spice, the hand-written levels above the leaves: dac_path (array, both amplifiers, Rf and bias, with the amplifiers' inverting inputs as ports for the loop benches) and dac_core (dac_path with the drivers and the comparator) |
 | layout/ | msb_array.tcl, the Magic script that draws and extracts the MSB array |
 | rtl/ | dac_ctrl.sv and its d_cosim wrapper |
+| model/ | dacsteercal.va, the Verilog-A model of the array, the op-amp, the sampler and the preamp, and dacsteercal.spice, which wires it like dac_path |
 | flow/ | the OpenROAD flow's configuration, SDC, post-CTS step and run.tcl, which runs the flow and times the routed logic |
-| benches/ | the dac and logic command benches (Tcl), the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches |
-| tools/ | the netlister, the d_cosim build, the INL/DNL extractor, the results table, the crossings runner and the layout plot |
+| benches/ | the dac, model and logic command benches (Tcl) with their shared deck procedures, the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches |
+| tools/ | the netlister, the d_cosim build, the INL/DNL and SFDR measurements, the results table, the datasheet generator, the crossings runner and the layout plot |
 | signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
 | tests/ | tcltest suite and its inputs, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and the layout plot |
+| doc/ | the datasheet and its plots, the design review and the design notes |

@@ -70,7 +70,7 @@ The figures come from `signoff sim signoff/dacsteercal.toml flow --corner tt`. `
 
 The setup paths that bind are the outputs against their 10 ns budget. At ss_n40C_1v28 a flip-flop takes 5.0 ns from clock to Q and the port buffer 1.0 ns. strobe leaves 0.54 ns after clk at ff_n40C_1v95 and 6.0 ns after it at ss_n40C_1v28, and cmp then meets setup with 28 to 39 ns to spare. Recovery and removal of the reset release hold with at least 35 ns and 0.31 ns. The router met its rules after four passes (371, 201, 98, then 0 violations) and its DRC report lists none.
 
-The power is report_power on the routed netlist at tt_025C_1v80 with nominal extraction and OpenSTA's default activity (0.1 transitions a clock period on each input, duty 0.5, clk toggling every cycle). The clock tree takes 55% and the flip-flops' internal power 42%. Since calibration and code loads move far fewer bits than that activity, the figure is an upper estimate. It is not yet in the datasheet.
+The power is report_power on the routed netlist at tt_025C_1v80 with nominal extraction and OpenSTA's default activity (0.1 transitions a clock period on each input, duty 0.5, clk toggling every cycle). The clock tree takes 55% and the flip-flops' internal power 42%. Since calibration and code loads move far fewer bits than that activity, the figure is an upper estimate. The datasheet adds it to the analog power at tt.
 
 ## Size and run time
 

@@ -1,0 +1,158 @@
+# dacsteercal datasheet
+
+dacsteercal is a 10-bit, 500 kS/s resistor current-steering DAC on SKY130 that trims itself after every reset. It sets laser-bias and threshold levels in an optical-link transceiver. Its main figure is |INL| within 1 LSB at every corner once the start-up calibration has run.
+
+Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current to the output amplifier's summing node or to a dummy node that a unity-gain buffer holds at VCM. Each leg's current is therefore the same at every code, and VREF sees a constant load. The output amplifier, a two-stage Miller op-amp with a res_high_po feedback resistor, turns the summed current into
+
+VOUT = VCM + code x (VCM - VREF) / 1023
+
+which is 0.6 to 1.1 V in steps of 0.489 mV with VCM at 0.6 V and VREF at 0.1 V. The 15 MSB cells are thermometer coded and each carries a 5-bit R-2R trim of -4 to +3.75 LSB in 0.25 LSB steps. The six LSB legs are binary weighted.
+
+## Block diagram
+
+```
+            vref        vcm
+             │           │
+ ┌───────────┼───────────┼───────────────────────────────────────────┐
+ │  ┌────────┴─────────┐ │  ┌─────────┐                              │
+ │  │ 15 MSB cells     ├─┼──┤ buffer  │ DUM held at VCM              │
+ │  │ + 15 trim ladders│ │  └─────────┘                              │
+ │  │ 6 LSB legs       │ │  ┌─────────┐                              │
+ │  │ extra unit       ├─┼──┤ output  ├──────────────────────────────┼── vout
+ │  └────────▲─────────┘ │  │ op-amp  │ SUM, Rf to vout              │
+ │           │ gates     │  └─────────┘                              │
+ │  ┌────────┴─────────┐    ┌─────────┐   ┌────────┐   ┌─────────┐   │
+ │  │ drivers          │    │ sampler ├───┤ preamp ├───┤ latch   │   │
+ │  └────────▲─────────┘    │ 10 pF   │   │ az     │   │StrongARM│   │
+ │           │              └────▲────┘   └────────┘   └────┬────┘   │
+ │  ┌────────┴──────────────────┴──────────────────────────┐ │ cmp    │
+ │  │ dac_ctrl: thermometer decode, trim search, code loads ◄─┘        │
+ │  └──────▲──────────▲────────▲──────────▲────────────────┬─┘        │
+ └─────────┼──────────┼────────┼──────────┼────────────────┼──────────┘
+          clk       rst_n   code[9:0]   load            cal_done
+```
+
+A constant-gm bias cell with a start-up circuit feeds the output op-amp, the buffer and the preamp.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V for the analog blocks and the logic |
+| vss | supply | ground |
+| vref | input | array reference, 0.1 V. It sinks the array's current, which does not change with the code. |
+| vcm | input | output zero and dummy-node level, 0.6 V |
+| vout | output | VCM + code x 0.489 mV, for a load of up to 5 pF |
+| clk | input | 10 MHz clock |
+| rst_n | input | active-low reset. Its release starts the calibration. |
+| code[9:0] | input | straight binary code, taken on the rising clock edge while load is high |
+| load | input | high for one rising clock edge to load code, at most every 2 us |
+| cal_done | output | high once the calibration has finished and codes are accepted |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VCM | | 0.6 | | V |
+| VREF | | 0.1 | | V |
+| Clock | | 10 | | MHz |
+| Update rate | | | 500 | kS/s |
+| Load on vout | | 5 | | pF |
+
+The benches feed VREF through 20 Ohm with 100 pF at the pin, VCM through 1 kOhm and the clock through 50 Ohm with 1 ns edges. A resistance at VREF scales the full scale, so it is a gain error only.
+
+## Calibration
+
+While rst_n is low the logic drives the reference code, all LSB legs and the extra unit on with every MSB off, and closes the sampler and the preamp's offset storage. After rst_n rises the sampler holds VOUT at the reference code on its 10 pF capacitor and the preamp stores its offset. Each MSB cell then replaces the reference code in turn, so VOUT moves only by that cell's mismatch, and five comparator decisions set its trim by a successive-approximation search on the offset-binary trim code. At the end a 0.125 LSB half step is switched on, which centres the search's residual, and cal_done rises. From then on the comparator rests in reset and codes are loaded.
+
+| Phase | Clock cycles |
+|---|---|
+| reference code held after the rst_n release | 16 |
+| sampler opened, then offset storage released | 2 |
+| each MSB cell: five decisions, with 350, 250, 250, 250 and 150 ns from the trial to its strobe | 15 |
+| 15 cells | 225 |
+| half step on, cal_done rises | 1 |
+| total | 244 |
+
+At 10 MHz the calibration takes 24.4 us from the rst_n release. The dac bench counts the cycles from the first rising edge after the release to cal_done, and found 244 at every corner and sample (cal_time row below). A new reset pulse starts a new calibration from the reference phase.
+
+![Power-up and calibration at tt](calibration.png)
+
+The calibration trace is VOUT and cal_done in the dac bench at tt, sample 1, from the sign-off run named under the performance table. The supply ramps in 1 us, and VOUT rails until the bias has started. rst_n rises at 7.02 us. The middle panel gives VOUT against the level held at the reference code, in LSB, where each cell's five trials show as steps that close in on the held level, until cal_done rises 244 cycles after the release.
+
+## Performance
+
+Every row of the specification and the project's own rows. Typical is tt with mismatch sample 1, and worst is the worst corner and sample that the row is held at. The dac, loop, buffer, trimstep, calnoise, power and model benches simulate the extracted MSB array (capacitance only) with every other block from its schematic. The model_cal bench runs the Verilog-A model with weights that it measures from those transistors at each seed. Stretch rows gate nothing.
+
+<!-- rows begin -->
+Generated by tools/datasheet.tcl from a development copy.
+
+| Row | Limit | Typical | Worst | Unit | Where | Source |
+|---|---|---|---|---|---|---|
+| \|INL\| after calibration, 1024 DC points, MSB array extracted | at most 1 | 0.1393 | 0.3315 | LSB | ss_hot sample 2 | transistors, MSB array extracted |
+| \|DNL\| after calibration, 1024 DC points, MSB array extracted | at most 0.5 | 0.1579 | 0.3035 | LSB | ss_hot sample 2 | transistors, MSB array extracted |
+| full-scale step settles to 0.5 LSB, MSB array extracted | at most 1.5 | 0.898 | 1.316 | us | ss_cold sample 1 | transistors, MSB array extracted |
+| calibration done, clock cycles after reset release, logic co-simulated | at most 256 | 244 | 244 | cycles | tt sample 1 | transistors, MSB array extracted |
+| after calibration, settled outputs at codes 511 and 512 against the line through codes 0 and 1023, typical corner | at most 1 | 0.1322 | 0.1804 | LSB | tt sample 2 | transistors, MSB array extracted |
+| after calibration, settled outputs at codes 511 and 512 against the line through codes 0 and 1023 | at most 1 | 0.1322 | 0.2732 | LSB | ff_cold sample 1 | transistors, MSB array extracted |
+| \|INL\| before trim, reported beside the calibrated figure | no limit (stretch) | 0.9981 | 1.3523 | LSB | tt sample 2 | transistors, MSB array extracted |
+| \|DNL\| before trim, reported beside the calibrated figure | no limit (stretch) | 0.5475 | 0.8316 | LSB | tt sample 2 | transistors, MSB array extracted |
+| output op-amp phase margin at code 0 and at full scale, loaded by its next stage | at least 55 | not measured | 65.556 | deg | tt | transistors, MSB array extracted |
+| output op-amp open-loop gain at code 0 and at full scale, loaded by its next stage | at least 66 | not measured | 73.744 | dB | ss_hot | transistors, MSB array extracted |
+| dummy-node buffer phase margin at code 0 and at full scale | at least 55 | not measured | 107.12 | deg | ff_cold | transistors, MSB array extracted |
+| bias currents within 5% of final after the supply ramp | at most 5 | not measured | 3.45 | us | ss_hot | transistors, schematic |
+| calibration noise at 85 C (held sample, op-amp and preamp), estimated from .noise and kT/C | at most 50 | not measured | 42.583 | uV | ss_hot temp=85 | transistors, MSB array extracted |
+| power from VDD and VREF | at most 1.6 | 1.1787 | 1.1787 | mW | tt | transistors, MSB array extracted |
+| model INL against transistor INL, code by code, same corner and sample | at most 0.25 | 0.0552 | not measured | LSB | open, see signoff/pending | model against transistors, MSB array extracted |
+| \|INL\| after calibration over 20 mismatch samples, model | at most 0.5 (stretch) | not measured | not measured | LSB | open, see signoff/pending | model, weights from transistors with the MSB array extracted |
+| SFDR of a full-scale 10 kHz sine after calibration, model | at least 62 (stretch) | not measured | not measured | dBc | open, see signoff/pending | model, weights from transistors with the MSB array extracted |
+| failures of the self-checking logic testbench | at most 0 | 0 | not measured |  | open, see signoff/pending | RTL in Icarus |
+| outputs unknown after reset in Icarus | at most 0 | 0 | not measured |  | open, see signoff/pending | RTL in Icarus |
+| worst setup slack at the slow and fast corners with a 5% derate, routed | at least 0 | 4.02 | not measured | ns | open, see signoff/pending | routed netlist, OpenROAD |
+| worst hold slack at the slow and fast corners with a 5% derate, routed | at least 0 | 0.111 | not measured | ns | open, see signoff/pending | routed netlist, OpenROAD |
+| violations left by the detailed router | at most 0 | 0 | not measured |  | open, see signoff/pending | routed netlist, OpenROAD |
+| residual of a 2 LSB trim step at the 250 ns strobe, through the output amplifier and the preamp | at most 0.07 | not measured | 0.061318 | LSB | ss_hot | transistors, MSB array extracted |
+| wrong decisions of sampler, preamp and latch over a fixed pattern of small and large steps | at most 0 | not measured | 0 |  | tt | transistors, schematic |
+| preamp gain, az low, loaded by a latch in reset, every corner at -40 C and at 85 C | at least 40 | not measured | 44.643 | dB | ff_cold temp=85 | transistors, schematic |
+| change of the held sample from the az release to the last decision, whole DAC | at most 25 | 1.7 | 3.3 | uV | ff_cold sample 2 | transistors, MSB array extracted |
+| peak-to-peak VOUT over the last 0.5 us of each 2.5 us hold, whole DAC | at most 0.1 | 1.87e-06 | 0.000617 | LSB | ss_cold sample 1 | transistors, MSB array extracted |
+| largest untrimmed MSB cell error against the reference code, trims at 10000, extracted array | at most 3 | 0.7 | 0.82 | LSB | ss_hot sample 2 | MSB array extracted |
+<!-- rows end -->
+
+## Linearity
+
+![INL and DNL before and after trim](inl_dnl.png)
+
+INL and DNL from DC points of all 1024 codes in the dac bench at tt, mismatch sample 1, from the same run, with the trims that the calibration found and with every trim at zero. Both are endpoint figures, with the LSB taken as (V1023 - V0) / 1023. The calibrated INL keeps a slow bow from the output op-amp's finite gain, whose feedback factor falls from 1 at code 0 to about 1/2 at full scale.
+
+## Settling
+
+![Full-scale step](step.png)
+
+The full-scale step from code 0 to code 1023 in the dac bench at tt, sample 1, from the same run, with the error against the settled level (the mean of the last 0.5 us of the hold). The settling row takes the last time the error lies outside 0.5 LSB. The step starts with a dip of some tens of millivolts before VOUT slews, and the settling figure includes it.
+
+## Power
+
+<!-- power begin -->
+Generated by tools/datasheet.tcl from a development copy.
+
+| Share | Power at tt | Source |
+|---|---|---|
+| analog, from VDD and VREF, the largest of the averages during calibration and at codes 0 and 1023 | 1.179 mW | power bench, transistors, MSB array extracted |
+| logic at 10 MHz, OpenSTA's default activity | 0.115 mW | flow bench, report_power on the routed netlist at tt_025C_1v80 |
+| total | 1.293 mW | |
+<!-- power end -->
+
+The logic's share is the flow bench's report_power on the routed dac_ctrl with OpenSTA's default switching activity. Calibration and code loads switch far fewer nets than that, so it overstates the logic's power.
+
+## Logic
+
+dac_ctrl is taken through the stock OpenROAD flow on sky130_fd_sc_hd into a routed block with 17537 um2 of core, as the notes on the logic flow describe. It is timed at ss_100C_1v40, ss_n40C_1v28 and ff_n40C_1v95 with a 5% derate, and the setup_slack, hold_slack and route_violations rows above give its worst figures.
+
+## Layout
+
+![MSB array layout](msb_array.png)
+
+The MSB array as drawn by layout/msb_array.tcl in Magic and rendered by KLayout, 215.6 x 546.8 um. The 15 cells sit side by side with their trim ladders, switches and dummy strips, and the SUM and DUM buses are centre-tapped, at most 0.70 Ohm from the tap to the farthest cell (`make layout`). The other blocks are not drawn.

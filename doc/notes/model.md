@@ -1,0 +1,55 @@
+# Verilog-A model
+
+model/dacsteercal.va holds the DAC as a handful of continuous-time modules, compiled by OpenVAF (`make model`) into build/model/dacsteercal.osdi, which the sign-off configuration loads into every simulation. model/dacsteercal.spice wires them into dacsteercal_model, with the ports of dac_path, so a deck can swap one for the other.
+
+| Module | What it is | Parameters |
+|---|---|---|
+| steer_leg | an LSB leg or the extra unit, a conductance from VREF steered to SUM or DUM by its gate line | g |
+| msb_cell | an MSB cell with its trim ladder and half step. Each trim bit adds its own leg when set, and the cell goes to DUM when its pair is off. | g_zero (trim 10000, half off), g_bit0 to g_bit4, g_half |
+| miller_amp | two-stage Miller amplifier, gain gm1 r1 gm2 (ro ‖ load), GBW gm1 / 2 pi cc, nulling resistor 1/gm2 | gm1, r1, gm2, ro, cc |
+| track_switch | the sampler, a conductance to the hold node while its control is high | |
+| preamp_pole | swing x tanh(gain x input / swing) through one pole | |
+
+Steering is a tanh of the gate voltage, so the model has no events. OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly, and the model uses none of them. The feedback factor is not a parameter. It comes out of the circuit, because the array's conductance to SUM grows with the code and loads the amplifier.
+
+## Model bench
+
+The model bench (benches/model.tcl) takes every parameter from the transistors at the bench's corner and mismatch sample, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+- The op-amp's gain at code 0 and full scale, its GBW and phase margin come from the loop bench's circuit (benches/loop.sp), run inside the model bench.
+- One dac_path deck sweeps 114 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit. Each leg's conductance is its meter current over its voltage, less the leakage common to all points.
+- The model amplifier's ro follows from the fall of gain between code 0 and full scale, gm1 from GBW over a 2 pF Miller capacitor, and gm2 from the code-0 phase margin with the output load.
+- The same deck then closes the loop and sweeps all 1024 codes at zero trim. The model sweeps the same codes, and model.inl_error_lsb is the largest code-by-code difference of the two INLs (linearity::difference).
+
+At tt (`signoff sim signoff/dacsteercal.toml model --corner tt`, MSB array extracted, other blocks schematic):
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| amp_gain_db, code 0 and full scale | 89.3, 78.7 | 89.0, 76.9 |
+| amp_gbw_mhz | 8.24 | 9.53 |
+| rf_kohm | 1.9497 | 1.9511 |
+| transistor_inl_lsb (zero trim) | 0.9981 | 1.3523 |
+| model_inl_lsb (zero trim) | 0.9482 | 1.3139 |
+| inl_error_lsb | 0.0552 at code 332 | 0.0509 at code 334 |
+| run_minutes | 1.3 | 1.3 |
+
+The difference is a smooth bow with its largest value near a third of full scale, while the DNL of the two sweeps (transistor.txt and model.txt in the run folder) differs by less than 0.001 LSB at every code in both samples. So the weights carry the steps, and what is left is the finite-gain bow, which the model draws a little smaller than the transistors do. The fitted amplifier has one ro for every load, which is the likely reason.
+
+With the planted fault opamp_short_cascode at tt, sample 1, the bench printed amp_gain_db 78.8 and 61.1 dB, inl_error_lsb 0.2878 (transistor INL 0.8613, model 0.6243) and 0.2069 at sample 2. At a full-scale gain of 61 dB the bow is large enough that the single-ro fit misses it by more than the model_agreement limit, so the fault's second entry names that row.
+
+## Model with the logic
+
+The model_cal bench (`tclsh benches/model.tcl cal`) measures the weights and amplifier at its seed as above, without the code sweep, and runs the model with dac_ctrl through d_cosim, the sampler and preamp modules, and an XSPICE latch (adc_bridge, inverter and D flip-flop) clocked by strobe. Reset is released at 2.02 us and the calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us (500 kS/s), 1024 samples of a full-scale sine of 21 cycles, which puts it at 10.254 kHz and keeps the record coherent. VOUT is read 1.9 us after each load, and tools/spectrum.tcl gives the SFDR against the largest other bin. INL and DNL come from a model DC sweep with the trims that the calibration found and the half step on.
+
+The comparator is ideal but for the preamp's pole and carries no offset or noise, so this bench shows the search, the trim range and the amplifier's settling over many seeds. Offset, noise and the latch kick are held by the transistor benches.
+
+`signoff sim signoff/dacsteercal.toml model_cal --corner tt` ran the 20 seeds of the inl_seeds and sfdr rows in 9.9 minutes on 8 cores (2.8 to 4.8 minutes a run). Every seed calibrated in 244 cycles with trims from -1 to +0.75 LSB, well inside the range.
+
+| Figure | Best | Worst | Worst seed |
+|---|---|---|---|
+| inl_lsb, after calibration | 0.125 | 0.4422 | 19 |
+| dnl_lsb, after calibration | 0.1182 | 0.1447 | |
+| inl_untrimmed_lsb | 0.5165 | 1.9063 | |
+| sfdr_dbc | 76.79 | 67.98 | 19 |
+
+Both stretch rows were met at every seed. Seed 19 is the worst in both. Its INL peaks at code 571 and its largest spur is the second harmonic (bin 42), which points to trim residuals that add up to a bow rather than cancel. Its op-amp is like the others (90.2 and 78.2 dB, 9.5 MHz).
