@@ -29,9 +29,13 @@ test datasheet-1.3 {no value at tt gives an empty figure} -body {
     datasheet::typical {{"ss_cold sample 1" 0.3 LSB}} 0
 } -result {}
 
-test datasheet-1.4 {whole numbers lose the fraction that the values file adds} -body {
-    list [datasheet::plain 244.0] [datasheet::plain -3.0] [datasheet::plain 0.1393]
-} -result {244 -3 0.1393}
+test datasheet-1.4 {figures keep five significant digits, whole numbers no fraction} -body {
+    list [datasheet::plain 244.0] [datasheet::plain -3.0] [datasheet::plain 0.1393] [datasheet::plain 65.5562] [datasheet::plain 1.87e-06]
+} -result {244 -3 0.1393 65.556 1.87e-06}
+
+test datasheet-1.5 {typical takes tt at every temperature but no other sample} -body {
+    datasheet::typical {{"tt temp=-40" 50.1 dB} {"tt temp=85" 47.0 dB} {"tt sample 10" 30.0 dB} {"ff_cold temp=85" 44.6 dB}} 1
+} -result {47}
 
 # ROWS WITH NO LIMIT
 test datasheet-2.1 {the greatest value comes with its place, in either order} -body {

@@ -97,14 +97,25 @@ namespace eval datasheet {
         logic      "RTL in Icarus"
         flow       "routed netlist, OpenROAD"
     }
+
+    # Rows whose commands simulate no corner of the specification
+    variable places {
+        logic_bench      "no corner"
+        logic_reset      "no corner"
+        setup_slack      "worst of ss_100C_1v40, ss_n40C_1v28 and ff_n40C_1v95"
+        hold_slack       "worst of ss_100C_1v40, ss_n40C_1v28 and ff_n40C_1v95"
+        route_violations "detailed router"
+    }
 }
 
-# The worst value of tt, sample 1. Integers print without a fraction.
+# The worst value at tt with mismatch sample 1, over every temperature or
+# other condition that the row is held at
 proc datasheet::typical {values upward} {
     set found {}
     foreach entry $values {
         lassign $entry where value
-        if {$where ni {"tt" "tt sample 1"}} continue
+        set words [split $where]
+        if {[lindex $words 0] ne "tt" || ([lindex $words 1] eq "sample" && [lindex $words 2] ne "1")} continue
         if {$found eq "" || ($upward ? $value < $found : $value > $found)} {
             set found $value
         }
@@ -126,11 +137,12 @@ proc datasheet::greatest {values} {
     return [list [plain $found] $place]
 }
 
+# Five significant digits, as signoff prints its worst figures
 proc datasheet::plain {value} {
-    if {[regexp {^(-?[0-9]+)\.0$} $value -> whole]} {
-        return $whole
+    if {![string is double -strict $value]} {
+        return $value
     }
-    return $value
+    return [format %.5g $value]
 }
 
 proc datasheet::number {text} {
@@ -149,7 +161,6 @@ proc datasheet::figure_from_log {path name} {
 
 proc datasheet::main {arguments} {
     variable root
-    variable sources
     set usage "usage: tclsh tools/datasheet.tcl ?--signoff DIR? --run TEXT"
     set signoff [file join $root build signoff]
     set run {}
@@ -178,6 +189,7 @@ proc datasheet::main {arguments} {
 
 proc datasheet::write {root signoff run} {
     variable sources
+    variable places
     # ROW TABLE
     set lines {}
     lappend lines "| Row | Limit | Typical | Worst | Unit | Where | Source |" "|---|---|---|---|---|---|---|"
@@ -207,7 +219,10 @@ proc datasheet::write {root signoff run} {
             if {[string match "*stretch*" $status]} {
                 append limit " (stretch)"
             }
-            if {[string match "not measured*" $status]} {
+            if {[dict exists $places [dict get $row name]]} {
+            set where [dict get $places [dict get $row name]]
+        }
+        if {[string match "not measured*" $status]} {
                 set where "open, see signoff/pending"
             }
             lappend lines "| [string map {| \\|} $about] | $limit | [number $typical_value] | [number $worst] | $unit | $where | $source |"
