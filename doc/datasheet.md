@@ -4,7 +4,7 @@ dacsteercal is a 10-bit, 500 kS/s resistor current-steering DAC on SKY130 that t
 
 Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current to the output amplifier's summing node or to a dummy node that a unity-gain buffer holds at VCM. Each leg's current is therefore the same at every code, and VREF sees a constant load. The output amplifier, a two-stage Miller op-amp with a res_high_po feedback resistor, turns the summed current into
 
-VOUT = VCM + code x (VCM - VREF) / 1023
+VOUT = VCM + code x LSB, with the LSB nominally (VCM - VREF) / 1023
 
 which is 0.6 to 1.1 V in steps of 0.489 mV with VCM at 0.6 V and VREF at 0.1 V. The 15 MSB cells are thermometer coded and each carries a 5-bit R-2R trim of -4 to +3.75 LSB in 0.25 LSB steps. The six LSB legs are binary weighted.
 
@@ -42,7 +42,7 @@ A constant-gm bias cell with a start-up circuit feeds the output op-amp, the buf
 | vss | supply | ground |
 | vref | input | array reference, 0.1 V. It sinks the array's current, which does not change with the code. |
 | vcm | input | output zero and dummy-node level, 0.6 V |
-| vout | output | VCM + code x 0.489 mV, for a load of up to 5 pF |
+| vout | output | VCM + code x 0.489 mV, characterised with a 5 pF load |
 | clk | input | 10 MHz clock |
 | rst_n | input | active-low reset. Its release starts the calibration. |
 | code[9:0] | input | straight binary code, taken on the rising clock edge while load is high |
