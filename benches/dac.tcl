@@ -157,8 +157,7 @@ if {$mode eq "power"} {
 
 # CALIBRATION RESULT
 set t_done [measured $tran t_done]
-set edge0 [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
-set cal_cycles [expr {round(($t_done - $edge0) / $period)}]
+set cal_cycles [calibration_cycles $release $t_done $period]
 
 set trims {}
 foreach node [bus trim 74] {
@@ -251,12 +250,13 @@ lappend dc_lines "vpre ib_pre 0 0.6"
 
 lappend dc_lines [solver_bridge]
 
-# Zero trim is 10000 on every cell with the half step off.
+# The zero-trim sweep has the half step off.
 set untrim {}
-for {set bit 74} {$bit >= 0} {incr bit -1} {
-    set value [expr {$bit % 5 == 4}]
+set bit 74
+foreach value [zero_trims] {
     lappend untrim "alter vtrimp$bit dc = [expr {$value ? $vdd : 0}]" \
         "alter vtrimn$bit dc = [expr {$value ? 0 : $vdd}]"
+    incr bit -1
 }
 lappend untrim "alter vhalfp dc = 0" "alter vhalfn dc = $vdd"
 

@@ -153,6 +153,22 @@ proc sweep_lines {node trims half} {
     return $lines
 }
 
+# Zero trim is 10000 on every cell, as 75 wire values with trim[74] first
+proc zero_trims {} {
+    set trims {}
+    for {set bit 74} {$bit >= 0} {incr bit -1} {
+        lappend trims [expr {$bit % 5 == 4}]
+    }
+    return $trims
+}
+
+# Clock cycles from the first edge after the reset release to cal_done, with
+# edges at 50 ns + k x PERIOD
+proc calibration_cycles {release done period} {
+    set first_edge [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
+    return [expr {round(($done - $first_edge) / $period)}]
+}
+
 # TRIM FIGURES
 # Each cell's trim in LSB from its five wire values, offset binary about 10000
 proc report_trims {trims} {

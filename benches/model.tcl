@@ -253,14 +253,6 @@ proc model_sweep {parameters trims half name} {
     return [linearity::read [code_file [file join $dir $name.raw] [file join $dir $name.txt]]]
 }
 
-proc zero_trims {} {
-    set trims {}
-    for {set bit 74} {$bit >= 0} {incr bit -1} {
-        lappend trims [expr {$bit % 5 == 4}]
-    }
-    return $trims
-}
-
 proc report_parameters {loop weights} {
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_zero]]
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_full]]
@@ -417,8 +409,7 @@ write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
 
 set codes [sine_codes]
 set log [calibration_run $parameters $codes]
-set edge0 [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
-set cal_cycles [expr {round(([measured $log t_done] - $edge0) / $period)}]
+set cal_cycles [calibration_cycles $release [measured $log t_done] $period]
 set trims {}
 foreach node [bus trimp 74] {
     lappend trims [expr {[measured $log $node] > $vdd / 2 ? 1 : 0}]

@@ -150,6 +150,22 @@ proc datasheet::number {text} {
     return $text
 }
 
+# Mean VOUT over a window of {time volts done} points
+proc datasheet::mean_volts {points from to} {
+    set sum 0.0
+    set count 0
+    foreach {time volts done} $points {
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + $volts}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail [format "no VOUT points from %.3f to %.3f us" [expr {$from * 1e6}] [expr {$to * 1e6}]]
+    }
+    return [expr {$sum / $count}]
+}
+
 proc datasheet::figure_from_log {path name} {
     foreach line [split [read_text $path] \n] {
         if {[regexp "^$name = (\[-0-9.eE+\]+)\$" [string trim $line] -> value]} {
@@ -264,14 +280,8 @@ proc datasheet::plots {root spec} {
     }
     set lsb [dict get $trimmed lsb]
     set step_edge [lindex $loads 2]
-    set step_end [expr {[lindex $loads 4]}]
-    set final {}
-    foreach {time volts done} $points {
-        if {$time >= $step_end - 0.55e-6 && $time <= $step_end - 0.05e-6} {
-            lappend final $volts
-        }
-    }
-    set final [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
+    set step_end [lindex $loads 4]
+    set final [mean_volts $points [expr {$step_end - 0.55e-6}] [expr {$step_end - 0.05e-6}]]
     set channel [open [file join $work step.dat] w]
     foreach {time volts done} $points {
         if {$time < $step_edge - 0.2e-6 || $time > $step_end} continue
@@ -280,13 +290,7 @@ proc datasheet::plots {root spec} {
     close $channel
 
     # The held reference is VOUT over the last microsecond before the release
-    set reference {}
-    foreach {time volts done} $points {
-        if {$time >= $release - 1e-6 && $time <= $release} {
-            lappend reference $volts
-        }
-    }
-    set reference [expr {[tcl::mathop::+ {*}$reference] / [llength $reference]}]
+    set reference [mean_volts $points [expr {$release - 1e-6}] $release]
     set channel [open [file join $work calibration.dat] w]
     foreach {time volts done} $points {
         if {$time > $step_edge} break
