@@ -51,12 +51,41 @@ xs vdd 0 vref_s vcm_s out_s sum_s 0 vdd vdd 0 vdd loop_core
 .control
 save v(out_z) v(out_f) v(out_s) v(sum_z) v(sum_f) v(sum_s) v(xz.inn) v(xf.inn) v(xs.inn) v(vdd) v(xz.xcore.xpath.xamp.tail)
 + i(v.xz.vprobe) i(v.xf.vprobe) i(v.xs.vprobe) @m.xz.xcore.xpath.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* Full scale moves the inverting input by about 0.2 mV, hence the tolerances.
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 op
 let vds_tail = v(vdd) - v(xz.xcore.xpath.xamp.tail)
 let vdsat_tail = abs(@m.xz.xcore.xpath.xamp.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let headroom = vds_tail - vdsat_tail
 echo "tail_headroom_v = $&headroom"
 echo "vout at code 0, full scale, sampling: $&v(out_z) $&v(out_f) $&v(out_s)"
+
+* DC gain of the transfer from code 0 to full scale, and the least Vds - Vdsat
+* in the signal path of each state. Under mismatch the copies are separate
+* draws, so the op-amp bench steps one copy instead.
+let dc_gain = (v(out_f) - v(out_z))/(v(xz.inn) - v(xf.inn))
+let dc_gain_db = db(dc_gain)
+echo "dc_gain_db = $&dc_gain_db"
+foreach state z f s
+  let least = 10
+  foreach device tail in_n in_p cp_a cp_b load_a load_b out
+    let margin = abs(@m.x{$state}.xcore.xpath.xamp.xm{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x{$state}.xcore.xpath.xamp.xm{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    if margin < least
+      let least = margin
+      set tightest = $device
+    end
+  end
+  foreach device sink_a sink_b cn_a cn_b pull
+    let margin = abs(@m.x{$state}.xcore.xpath.xamp.xm{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.x{$state}.xcore.xpath.xamp.xm{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin < least
+      let least = margin
+      set tightest = $device
+    end
+  end
+  echo "state $state: least Vds - Vdsat in M$tightest"
+  echo "headroom_v = $&least"
+end
 
 * voltage injection, then current injection
 alter @v.xz.vprobe[acmag]=1

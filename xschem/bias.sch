@@ -62,12 +62,12 @@ C {devices/lab_pin.sym} 460 240 0 0 {name=l33 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 240 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {copy of Mn1, L=4 for output resistance} 420 285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=Mout_buf L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 0 {name=Mout_buf L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 210 0 1 {name=l36 sig_type=std_logic lab=ib_buf}
 C {devices/lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 740 270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 240 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {copy of Mn1, L=4 for output resistance} 660 285 0 0 0.2 0.2 {}
+T {half of Mn1, 2.5 uA: the DUM buffer needs no slew} 660 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 240 0 0 {name=Mout_pre L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 210 0 1 {name=l40 sig_type=std_logic lab=ib_pre}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=nbf}
