@@ -1,6 +1,6 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim model layout sim test signoff unit results datasheet crossings flow clean
+.PHONY: all netlists cosim model layout sim test signoff unit results datasheet crossings montecarlo flow clean
 
 all: netlists cosim model layout
 
@@ -64,3 +64,9 @@ clean:
 # Outside CI: each block's shortest bench at the crossings of the ranges
 crossings: all
 	tclsh tools/crossings.tcl
+
+# Outside CI: signoff's benches at fixed mismatch draws beyond samples 1 and 2
+JOBS ?= 8
+
+montecarlo: all
+	tclsh tools/montecarlo.tcl --jobs $(JOBS)

@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tools pool.tcl]
 
 # CROSSINGS
 # Process, supply and temperature at the ends of the specification's ranges,
@@ -59,51 +60,21 @@ set queue {}
 foreach {crossing settings} $crossings {
     foreach {config bench blocks} $benches {
         set path [write_config $config $crossing $settings]
-        lappend queue [list $path $bench $crossing]
+        set key $bench/$crossing
+        lappend queue [dict create key $key cores 1 \
+            command [list signoff sim $path $bench --corner $crossing] \
+            log [file join $outdir [string map {/ _} $key].log]]
     }
 }
 
-# RUN POOL
-set running 0
-set failed {}
+set results [pool::run $queue $jobs crossings]
+set failed [dict keys [dict filter $results script {key result} {
+    expr {[lindex $result 0] ne 0}
+}]]
 array set output {}
-
-proc start_next {} {
-    global queue running outdir output
-    if {![llength $queue]} return
-    set queue [lassign $queue job]
-    lassign $job path bench crossing
-    set key $bench/$crossing
-    set output($key) ""
-    set channel [open "|signoff sim $path $bench --corner $crossing 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list collect $channel $key]
-    incr running
+dict for {key result} $results {
+    set output($key) [lindex $result 1]
 }
-
-proc collect {channel key} {
-    global output running failed done outdir
-    append output($key) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failed $key
-    }
-    set log [open [file join $outdir [string map {/ _} $key].log] w]
-    puts -nonewline $log $output($key)
-    close $log
-    puts "crossings: $key finished"
-    incr running -1
-    start_next
-    if {$running == 0} {
-        set done 1
-    }
-}
-
-for {set slot 0} {$slot < $jobs} {incr slot} {
-    start_next
-}
-vwait done
 
 # SUMMARY
 # The rows as signoff judged them, and every figure line it printed.

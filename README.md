@@ -74,6 +74,7 @@ signoff/msb_array.toml judges the drawn array alone: DRC in KLayout and Magic, L
 | `make results` | writes the table above from the last sign-off run |
 | `make datasheet RUN="..."` | writes the datasheet's row and power tables and its plots (doc/inl_dnl.png, doc/step.png, doc/calibration.png) from the last sign-off run, which RUN names in the text. It needs gnuplot and runs outside CI. |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
+| `make montecarlo` | outside CI: the dac and opamp benches at fixed mismatch seeds beyond samples 1 and 2, queued on JOBS cores (default 8), with each draw's figures and the rows signoff reported unmet in build/montecarlo/summary.md. It exits non-zero when a job fails or is not run. `tclsh tools/montecarlo.tcl --only dac:ss_cold --seeds 3` reruns a part. |
 | `make flow` | takes dac_ctrl through the stock OpenROAD flow on sky130hd into build/flow and prints its worst slack at the slow and fast corners, the router's violations and the logic's power at tt (doc/notes/flow.md) |
 
 The project needs the sign-off command `signoff`, which simulates the benches at every locked corner and mismatch sample, judges each figure against the specification and ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. The other tools are ngspice 45 with XSPICE and d_cosim, OpenVAF for the Verilog-A model, xschem, Verilator, Icarus Verilog 13 (iverilog and vvp, in /usr/local/bin on the machine image, for the logic testbenches), Magic, KLayout (with its Python, for the layout plot), OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME, tclsh with tcllib, and the sky130A kit under $PDK_ROOT. `make datasheet` also needs gnuplot (Debian package gnuplot-nox). .ci/run installs the Debian packages it calls (tcl, tcllib, make, and GNU time for the OpenROAD flow) where they are missing.
@@ -101,7 +102,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | model/ | dacsteercal.va, the Verilog-A model of the array, the op-amp, the sampler and the preamp, and dacsteercal.spice, which wires it like dac_path |
 | flow/ | the OpenROAD flow's configuration, SDC, post-CTS step and run.tcl, which runs the flow and times the routed logic |
 | benches/ | the dac, model and logic command benches (Tcl) with their shared deck procedures, the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches |
-| tools/ | the netlister, the d_cosim build, the INL/DNL and SFDR measurements, the results table, the datasheet generator, the crossings runner and the layout plot |
+| tools/ | the netlister, the d_cosim build, the INL/DNL and SFDR measurements, the results table, the datasheet generator, the crossings and mismatch runners with their shared run pool, and the layout plot |
 | signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
 | tests/ | tcltest suite and its inputs, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots, the design review and the design notes |
