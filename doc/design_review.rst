@@ -142,3 +142,53 @@ Changes during the corner work
      - serious
      - the preamp's two input pairs sit in wells on vdd; the body effect adds about 0.13 V of headroom at 1.62 V, and at ss, -40 C and 1.62 V the first-stage tail keeps 0.30 V against 0.18 V of saturation voltage. The op-amps keep the source-tied wells of finding 1.
      - preamp_gain row at every corner, cold and hot; cal_noise row; trimstep and comparator rows at every corner; `make crossings`
+
+Changes after sign-off
+----------------------
+
+Runs of the dac bench with mismatch draws other than samples 1 and 2 showed the output op-amp failing settling and function at ss_cold and ss_hot and coming close to the INL limit at ff, 85 C and 1.62 V. The second-phase plan (op-amp, Rf, mismatch runs outside CI) was read by one further reviewer, whose findings are rows 25 to 27. The plan was changed for each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At ss_cold one fresh draw settled in 1.97 us and another in 2.04 us against 1.5 us, and VOUT rose at about 0.37 V/us. Rising and falling slew spread 4.6 times with the draw at one corner, because the slewing current of the first stage is 2 x I_sink - I_tail, 10 uA out of 40 uA sinks and a 70 uA tail.
+     - serious
+     - sinks of 60 uA, half the tail plus a 25 uA fold, so the first stage slews with 50 uA at tt; the slew is printed both ways by an op-amp bench with five mismatch samples at every corner
+     - opamp_slew row (at least 2 V/us, samples 1 to 5, every corner); settling row; `make montecarlo` at ss_cold
+   * - 22
+     - At ss_hot one fresh draw had code 1023 creeping for more than 2 us, 4.5 LSB below its DC level, so codes 511 and 512 lay 6.4 and 6.9 LSB off the line. The output stage had about 0.51 V across the output PMOS at full scale.
+     - serious
+     - every device of the signal path keeps Vds - Vdsat of at least 50 mV at code 0, full scale and while sampling; the output PMOS is 40/0.5 and the mirror and cascodes were resized for it
+     - opamp_headroom row (samples 1 to 5, every corner); function rows; `make crossings`; `make montecarlo` at ss_hot
+   * - 23
+     - At ff, 85 C and 1.62 V with resistors low, six draws gave an INL after calibration of up to 0.98 LSB, bowed below code 300. The incremental gain of the transfer at low codes is A1 x gm2 x Rf, since the code's current flows through Rf into the virtual ground, and it fell to about 43 dB there with the output-side PMOS cascode in triode. The loop bench's AC gain at code 0 sees no load current and read 67 to 75 dB.
+     - serious
+     - a 110 uA output sink, 1 um input pair, 2 um mirror and 1 um cascodes for A1, and the cascode bias resized so the cascodes stay saturated at fast and hot; the gain of the transfer from DC points of one copy is a row
+     - opamp_dc_gain row (at least 60 dB, codes 0 to 64 and 512 to 1023, samples 1 to 5, every corner); the loop bench's printed dc_gain_db; `make montecarlo` at ff, 85 C, 1.62 V
+   * - 24
+     - Rf was one res_high_po_2p85 strip while every leg is 0p35, so the full scale moved with the resistor corner (LSB 0.466 to 0.498 mV over the fresh draws).
+     - serious
+     - Rf from strips of the MSB main leg's geometry, four in series and 68 in parallel, so Rf/R_leg is set by count
+     - gain_error row (at most 1%, every corner and sample)
+   * - 25
+     - Rf is the only resistor whose voltage follows the code. The kit's model card gives the 0p35 body a first-order voltage coefficient of -8.46e-3/V, which for single strips puts mid-scale about 0.94 LSB above the endpoint line, where calibration never looks. The simulated models leave the coefficient out.
+     - serious
+     - four strips in series divide the bow by four; the bow is estimated from the model card in the notes and the datasheet, never given as a simulated figure
+     - the estimate in the Rf notes; gain_error row; inl rows
+   * - 26
+     - Falling slew is set by the output sink, which also carries the first stage's current through the Miller capacitor while the output PMOS is off, so 22.7 uA at ss_cold gave about 1.7 V/us.
+     - serious
+     - the output sink is 22 bias units, 110 uA at tt and about 72 uA at ss_cold
+     - opamp_slew row (falling edge)
+   * - 27
+     - Larger fold and sink currents raise power and the op-amp's noise outside the input pair.
+     - minor
+     - the DUM buffer runs from a 2.5 uA ib_buf; calibration noise is run at every corner at 85 C and at the crossings
+     - power row; cal_noise row; `make crossings`

@@ -18,6 +18,7 @@ set crossings {
 set benches {
     dacsteercal bias       {bias}
     dacsteercal loop       {opamp as output amplifier}
+    dacsteercal opamp      {opamp in the DAC's feedback, five mismatch samples}
     dacsteercal buffer     {opamp as DUM buffer}
     dacsteercal comparator {sampler preamp latch}
     dacsteercal trimstep   {drivers lsb_legs, preamp settling}
@@ -61,8 +62,10 @@ foreach {crossing settings} $crossings {
     foreach {config bench blocks} $benches {
         set path [write_config $config $crossing $settings]
         set key $bench/$crossing
-        lappend queue [dict create key $key cores 1 \
-            command [list signoff sim $path $bench --corner $crossing] \
+        # The op-amp bench's rows hold five mismatch samples, run side by side.
+        set cores [expr {$bench eq "opamp" ? 5 : 1}]
+        lappend queue [dict create key $key cores $cores \
+            command [list signoff sim $path $bench --corner $crossing -j $cores] \
             log [file join $outdir [string map {/ _} $key].log]]
     }
 }

@@ -2,14 +2,14 @@
 
 ## Design
 
-One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/0.5), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 40 uA and NMOS cascodes carrying 5 uA, with a low-voltage PMOS cascode mirror on top. The second stage is an lvt PMOS (W/L 32/0.5) with a 35 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib, so the fold voltage is set by a replica of the NMOS cascode over a 92 kOhm res_high_po strip. The NMOS cascodes and their replica are 8/1 in two fingers to keep their flicker noise low. The gate of the output sink is fed through about 170 kOhm of res_high_po with 0.5 pF of MIM to vss, because bias noise in that current lands on VOUT directly.
+One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/1), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 60 uA (half the tail plus a 25 uA fold) and NMOS cascodes of 80/1, with a low-voltage PMOS cascode mirror of 80/2 loads and 160/1 cascodes on top. The second stage is an lvt PMOS (W/L 40/0.5) with a 110 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib. The fold voltage is set by a replica of the NMOS cascode at twice the cascodes' current density over a 92 kOhm res_high_po strip, and the PMOS cascode gate by a self-cascode of 20/4 over 8/2. The gate of the output sink is fed through about 170 kOhm of res_high_po with 0.5 pF of MIM to vss, because bias noise in that current lands on VOUT directly. The DUM buffer is the same cell on a 2.5 uA ib_buf, so every current in it is half.
 
 The bias cell is a beta multiplier (K = 4, 18.5 kOhm res_high_po) with lvt PMOS mirrors. A weak PMOS pull-up and an NMOS kick device start it, and the kick turns off once the NMOS gate line is up. Three copies of the NMOS diode (W/L 4/4) sink the outputs.
 
 | Cell | Ports | Nominal currents at tt |
 |---|---|---|
-| opamp | inp inn out ib vdd vss | ib 5 uA sunk by the bias cell, 137 uA from vdd at code 0 |
-| bias | vdd vss ib_amp ib_buf ib_pre | three sinks of 5.03 uA, 26 uA from vdd including them |
+| opamp | inp inn out ib vdd vss | ib 5 uA sunk by the bias cell, about 250 uA from vdd (the DUM buffer about 125 uA) |
+| bias | vdd vss ib_amp ib_buf ib_pre | sinks of 5.03 uA (ib_amp, ib_pre) and 2.5 uA (ib_buf) |
 
 PMOS devices other than the input pair are lvt too. A device sweep gave pfet_01v8 at W/L 4/1 and 5 uA a source-gate voltage of 1.18 V at tt and 1.28 V at ss and -40 C. The mirror and output gates would then sit near 0.35 V on a 1.62 V supply, below the NMOS cascodes.
 
@@ -58,3 +58,14 @@ On the op-amp before the corner work, the phase margin at code 0 fell from 74.1 
 - With a 5.3 kOhm nulling resistor the buffer's phase margin at code 0 was 52 deg at tt and 43 deg at ff_cold. While the buffer sources 0.27 mA, the nulling zero sits far below its crossover, so the loop gain stays between 1.2 and 2 from 10 MHz to 100 MHz and crosses where the parasitic poles act. The resistor was cut to 4.4 kOhm, and the output sink raised from 25 to 35 uA so that the output amplifier at code 0 needs less of the zero.
 - An RC filter on the mirror gates (500 kOhm and 3.2 pF) removed the bias noise that reached VOUT, but it held the output high after power-up until 7.5 us at ss_cold, and the trimstep bench, which opens the sampler at 5 us, printed about 2 LSB. Filters of 0.2 us still added 1 us, and a filter on the fold sinks alone made the noise worse. The noise came mostly through the output sink, so only its gate is filtered, with a corner near 2 MHz that settles well before the sampler opens.
 - ngspice prints every meas result as "name = value", which the sign-off tool reads as a figure. The benches take crossings, finals and averages with vector operations, so only the named figures are printed.
+
+## Slew, headroom and gain of the transfer
+
+The cell above replaced one with 40 uA sinks, a 5 uA fold, a 35 uA output sink, a 0.5 um input pair and 4/1 and 8/0.5 PMOS mirror devices. That cell met every row at samples 1 and 2, but fresh mismatch draws settled in up to 2.45 us and bowed the INL at ff, 85 C and 1.62 V. The op-amp bench (benches/opamp.sp) was written to find out why. It steps one copy of the whole core between code 0 and full scale, takes slew from 20 to 80% of each edge, the gain of the transfer from DC points, and the least Vds - Vdsat in the signal path at code 0, at full scale and while sampling. The sizes were then chosen from scratch decks of the same core with the op-amp swept at tt, ss_cold and the three crossings.
+
+- **Rising slew.** During a rising step SUM falls about 0.15 V and the inverting-side input device takes the whole tail, but its drain rises until it leaves saturation, so it carries only its own sink's current and the rest of the tail goes to the other device. The output side then pulls the first-stage output down with 2 x I_sink - I_tail, which was 10 uA out of 80 and 70 uA, so a few percent of mismatch moved the slew by tens of percent. The waveforms of one ss_cold draw showed this directly (9.8 uA still in the non-inverting input device while slewing). Sinks of 12 units against a 14-unit tail give 10 units, 50 uA at tt.
+- **Falling slew.** Once the output PMOS is off, the first stage keeps pushing its slewing current through the Miller capacitor into VOUT, so VOUT falls at (I_pull - I_first)/C_load until the first-stage output reaches the rail, and only then at I_pull/(C_load + Cc). The output sink is 22 units for that reason, 110 uA at tt and about 72 uA at ss_cold.
+- **Gain of the transfer.** In the loop the code's current flows through Rf into the virtual ground at SUM, so the output stage sees Rf as its load. The incremental gain of the transfer is then about A1 x gm2 x Rf, where gm2 is set by the output device's current: at code 0 that is the sink alone. The loop bench's AC gain at code 0 is taken with no load current and said 67 to 90 dB, while the old cell's transfer gained 60.8 dB between codes 0 and 64 at tt. The larger output sink raises gm2 at low codes, and the 1 um input pair, the 2 um mirror and the 1 um cascodes raise A1, so the transfer now gains 66 to 77 dB at the four corners on nominal devices.
+- **Headroom at fast and hot.** At ff, 85 C and 1.62 V the output PMOS needs little gate drive at code 0, which lifts the first-stage output to about 0.4 V below vdd and put the output-side PMOS cascode in triode. At ss_cold the PMOS loads need the most drop. The cascode bias sets how the space is shared between the loads and the cascodes, and the mirror-side cascode only gets the loads' source-gate voltage minus their drop. A self-cascode of 20/4 over 8/2 leaves at least 54 mV at every corner and crossing on nominal devices. The bias devices are four times the area they were, because the mismatch of the first 4/1 and 10/2 devices alone spread the headroom by about 7 mV (sigma over five samples).
+- **Cost.** The output amplifier draws about 250 uA from vdd against 137 uA. The DUM buffer, which sources the array's current at code 0 but needs no slew, runs at half bias, so the power at tt stays at 1.32 mW from VDD and VREF (power bench at tt). Calibration noise rose to 46.7 uV at ss_hot and 85 C against 42.6 uV.
+- **A stalled bench.** The first op-amp bench stepped the code source itself, which every thermometer and binary line decodes with a step function, so each line switched within picoseconds of the others and ngspice took 16,576 time points in 7 us (3.8 minutes). Each line now takes its level from the DC code and adds a common PWL step with 1 ns edges, which needs 724 points (11 s).
