@@ -1,3 +1,42 @@
+* RF UNIT
+* Rf is built of the MSB main leg's own strip, so Rf/R_leg is fixed by count
+* at every resistor corner, where a strip of another width moves by about 3%
+* against the legs. Four strings of four strips equal one strip, and each
+* strip sees a quarter of Rf's voltage, which divides the bow from the strip's
+* voltage coefficient by four.
+.subckt rf_unit top bottom vss
+xstrip1_1 top n1_1 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip1_2 n1_1 n1_2 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip1_3 n1_2 n1_3 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip1_4 n1_3 bottom vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip2_1 top n2_1 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip2_2 n2_1 n2_2 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip2_3 n2_2 n2_3 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip2_4 n2_3 bottom vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip3_1 top n3_1 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip3_2 n3_1 n3_2 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip3_3 n3_2 n3_3 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip3_4 n3_3 bottom vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip4_1 top n4_1 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip4_2 n4_1 n4_2 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip4_3 n4_2 n4_3 vss sky130_fd_pr__res_high_po_0p35 l=32.53
+xstrip4_4 n4_3 bottom vss sky130_fd_pr__res_high_po_0p35 l=32.53
+
+* WIRE LOADS (ESTIMATED)
+cw1_1 n1_1 vss 1f
+cw1_2 n1_2 vss 1f
+cw1_3 n1_3 vss 1f
+cw2_1 n2_1 vss 1f
+cw2_2 n2_2 vss 1f
+cw2_3 n2_3 vss 1f
+cw3_1 n3_1 vss 1f
+cw3_2 n3_2 vss 1f
+cw3_3 n3_3 vss 1f
+cw4_1 n4_1 vss 1f
+cw4_2 n4_2 vss 1f
+cw4_3 n4_3 vss 1f
+.ends rf_unit
+
 .subckt dac_path vdd vss vref vcm vout ib_pre
 + msbp[14] msbp[13] msbp[12] msbp[11] msbp[10] msbp[9] msbp[8] msbp[7] msbp[6] msbp[5]
 + msbp[4] msbp[3] msbp[2] msbp[1] msbp[0]
@@ -32,7 +71,25 @@ xbias vdd vss ib_amp ib_buf ib_pre bias
 * inverting inputs are ports of their own, which the level above joins to SUM
 * and DUM, so that a loop bench can open each loop with a probe.
 xamp vcm inn_amp vout ib_amp vdd vss opamp
-xrf vout sum vss sky130_fd_pr__res_high_po_2p85 l=15.92 mult=1
+* Rf is the MSB main leg over 17 units where the ideal is 17.05 (1023/60), so
+* the gain is 0.29% high by design.
+xrf1 vout sum vss rf_unit
+xrf2 vout sum vss rf_unit
+xrf3 vout sum vss rf_unit
+xrf4 vout sum vss rf_unit
+xrf5 vout sum vss rf_unit
+xrf6 vout sum vss rf_unit
+xrf7 vout sum vss rf_unit
+xrf8 vout sum vss rf_unit
+xrf9 vout sum vss rf_unit
+xrf10 vout sum vss rf_unit
+xrf11 vout sum vss rf_unit
+xrf12 vout sum vss rf_unit
+xrf13 vout sum vss rf_unit
+xrf14 vout sum vss rf_unit
+xrf15 vout sum vss rf_unit
+xrf16 vout sum vss rf_unit
+xrf17 vout sum vss rf_unit
 
 * DUMMY-NODE BUFFER
 xbuf vcm inn_buf dum ib_buf vdd vss opamp
@@ -67,6 +124,8 @@ xlsb vref sum dum
 
 * WIRE LOADS (ESTIMATED)
 cw_vout vout vss 100f
+cw_rf_vout vout vss 20f
+cw_rf_sum sum vss 20f
 cw_vcm vcm vss 200f
 .ends dac_path
 
