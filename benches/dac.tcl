@@ -270,9 +270,10 @@ set dc_deck [join [list \
     [join $dc_lines \n] \
     "xpath [wrap [path_nodes]] dac_path" \
     ".control" \
-    "save v(vout)" \
+    "save v(vout) v(vcm) v(vref)" \
     "dc vsweep 0 1023 1" \
     "wrdata [file join $dir trimmed.raw] v(vout)" \
+    "wrdata [file join $dir pins.raw] v(vcm) v(vref)" \
     [join $untrim \n] \
     "dc vsweep 0 1023 1" \
     "wrdata [file join $dir untrimmed.raw] v(vout)" \
@@ -286,15 +287,38 @@ set trimmed_points [linearity::read [code_file [file join $dir trimmed.raw] [fil
 set trimmed [linearity::measure $trimmed_points]
 set untrimmed [linearity::measure [linearity::read [code_file [file join $dir untrimmed.raw] [file join $dir untrimmed.txt]]]]
 
+# VCM AND VREF AT THE PINS
+# The ideal transfer is VCM + code x (VCM - VREF)/1023 with both taken at the
+# pins, because the constant array current drops about 5 mV across the bench's
+# 20 Ohm at VREF, a board-side gain error of about -1.1%.
+set pins {}
+foreach line [split [read_file [file join $dir pins.raw]] \n] {
+    if {[llength $line] == 4} {
+        lappend pins [list [lindex $line 1] [lindex $line 3]]
+    }
+}
+if {[llength $pins] != 1024} {
+    fail "pins.raw holds [llength $pins] codes, expected 1024"
+}
+lassign [lindex $pins 0] vcm_zero vref_zero
+lassign [lindex $pins 1023] vcm_full vref_full
+set span [expr {($vcm_zero - $vref_zero + $vcm_full - $vref_full) / 2}]
+set dc_volts [dict get $trimmed_points volts]
+set offset_mv [expr {([lindex $dc_volts 0] - $vcm_zero) * 1e3}]
+set gain_pct [expr {(([lindex $dc_volts 1023] - [lindex $dc_volts 0]) / $span - 1) * 100}]
+
 # DC FIGURES
 puts [linearity::report $trimmed]
 puts [linearity::report $untrimmed untrimmed]
 puts [format "lsb_mv = %.4f" [expr {[dict get $trimmed lsb] * 1e3}]]
+puts [format "offset_error_mv = %.4f" $offset_mv]
+puts [format "gain_error_signed_pct = %.4f" $gain_pct]
+puts [format "gain_error_pct = %.4f" [expr {abs($gain_pct)}]]
+puts [format "vref_drop_mv = %.4f" [expr {($vref_zero - $env(SIGNOFF_VREF)) * 1e3}]]
 puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
 
 # The DC points must repeat the transient's settled codes, which shows
 # that both decks drew the same mismatch and that the holds settled.
-set dc_volts [dict get $trimmed_points volts]
 set worst_repeat 0.0
 foreach code $load_codes {
     set difference [expr {abs([lindex $dc_volts $code] - [dict get $settled $code]) / $lsb}]
