@@ -48,10 +48,12 @@ proc amplifier {} {
 #   92..106  cell K at trim 10000 with the half step
 #   107..112 LSB leg J
 #   113      the extra unit
+#   114      as 0, SUM forced 0.5 V lower, which gives Rf at full-scale voltage
 # In these points the output amplifier follows VCM and SUM is forced to VCM
 # through a meter, so each leg's current is read at its operating point.
 # Then the loop is closed and the 1024 codes are swept at zero trim.
-set points 114
+set points 115
+set legs 114
 
 proc at_point {number} {
     return "u(0.5-abs(v(point)-$number))"
@@ -100,7 +102,7 @@ proc transistor_points {{sweep_codes 1}} {
 
     # SUM forcing and the two amplifier connections, switched by alter
     lappend lines \
-        "bforce force_src 0 v=v(vcm)+0.01*[at_point 1]" \
+        "bforce force_src 0 v=v(vcm)+0.01*[at_point 1]-0.5*[at_point 114]" \
         "vmeter force_src force 0" \
         "rforce force sum 1" \
         "rfollow inn_amp vout 1" \
@@ -136,8 +138,20 @@ proc transistor_points {{sweep_codes 1}} {
 # LEG CONDUCTANCES
 # The meter feeds SUM with Rf's current and the array's. Point 1 moves SUM
 # alone, which gives Rf, and point 0's remainder is leakage common to all.
+# Point 114 gives Rf with 0.5 V across it, as at full scale, which is
+# reported only. The kit's simulated res_high_po has no voltage coefficient.
+proc resistance {from to} {
+    lassign $from vout0 sum0 vref0 meter0
+    lassign $to vout1 sum1 vref1 meter1
+    set rf [expr {(($sum1 - $vout1) - ($sum0 - $vout0)) / ($meter1 - $meter0)}]
+    if {$rf < 1e3 || $rf > 4e3} {
+        fail [format "Rf came out as %.1f Ohm" $rf]
+    }
+    return $rf
+}
+
 proc conductances {} {
-    global dir points
+    global dir points legs
     set rows {}
     foreach line [split [read_file [file join $dir legs.raw]] \n] {
         if {[llength $line] != 8} continue
@@ -148,16 +162,13 @@ proc conductances {} {
         fail "legs.raw holds [llength $rows] points, expected $points"
     }
 
+    set rf [resistance [lindex $rows 0] [lindex $rows 1]]
+    set rf_half_volt [resistance [lindex $rows 0] [lindex $rows $legs]]
     lassign [lindex $rows 0] vout0 sum0 vref0 meter0
-    lassign [lindex $rows 1] vout1 sum1 vref1 meter1
-    set rf [expr {(($sum1 - $vout1) - ($sum0 - $vout0)) / ($meter1 - $meter0)}]
-    if {$rf < 1e3 || $rf > 4e3} {
-        fail [format "Rf came out as %.1f Ohm" $rf]
-    }
     set leak [expr {$meter0 - ($sum0 - $vout0) / $rf}]
 
     set g {}
-    foreach row $rows {
+    foreach row [lrange $rows 0 [expr {$legs - 1}]] {
         lassign $row vout sum vref meter
         set array [expr {$meter - ($sum - $vout) / $rf - $leak}]
         lappend g [expr {$array / ($sum - $vref)}]
@@ -177,7 +188,7 @@ proc conductances {} {
         dict set weights g_lsb_$bit [lindex $g [expr {107 + $bit}]]
     }
     dict set weights g_extra [lindex $g 113]
-    return $weights
+    return [list $weights $rf_half_volt]
 }
 
 # MODEL AMPLIFIER
@@ -253,11 +264,12 @@ proc model_sweep {parameters trims half name} {
     return [linearity::read [code_file [file join $dir $name.raw] [file join $dir $name.txt]]]
 }
 
-proc report_parameters {loop weights} {
+proc report_parameters {loop weights rf_half_volt} {
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_zero]]
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_full]]
     puts [format "amp_gbw_mhz = %.3f" [dict get $loop gbw_zero]]
     puts [format "rf_kohm = %.5f" [expr {[dict get $weights rf] / 1e3}]]
+    puts [format "rf_half_volt_kohm = %.5f" [expr {$rf_half_volt / 1e3}]]
     set lsb [expr {[dict get $weights g_lsb_0] * [dict get $weights rf] * 0.5e3}]
     puts [format "lsb_leg0_mv = %.5f" $lsb]
 }
@@ -266,14 +278,14 @@ proc report_parameters {loop weights} {
 if {$mode eq "agreement"} {
     set loop [amplifier]
     transistor_points
-    set weights [conductances]
+    lassign [conductances] weights rf_half_volt
     set parameters [dict merge $weights [amplifier_parameters $loop $weights]]
     write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
     set modelled [linearity::measure [model_sweep $parameters [zero_trims] 0 model]]
     set transistor [linearity::measure [linearity::read [code_file [file join $dir transistor.raw] [file join $dir transistor.txt]]]]
     lassign [linearity::difference [dict get $modelled inl] [dict get $transistor inl]] error code
 
-    report_parameters $loop $weights
+    report_parameters $loop $weights $rf_half_volt
     puts [format "transistor_inl_lsb = %.4f" [expr {abs([dict get $transistor inl_worst])}]]
     puts [format "model_inl_lsb = %.4f" [expr {abs([dict get $modelled inl_worst])}]]
     puts [format "inl_error_code = %d" $code]
@@ -403,7 +415,7 @@ proc calibration_run {parameters codes} {
 
 set loop [amplifier]
 transistor_points 0
-set weights [conductances]
+lassign [conductances] weights rf_half_volt
 set parameters [dict merge $weights [amplifier_parameters $loop $weights]]
 write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
 
@@ -440,7 +452,7 @@ lassign [spectrum::sfdr $record $cycles] sfdr spur_bin
 set calibrated [linearity::measure [model_sweep $parameters $trims 1 calibrated]]
 set untrimmed [linearity::measure [model_sweep $parameters [zero_trims] 0 untrimmed]]
 
-report_parameters $loop $weights
+report_parameters $loop $weights $rf_half_volt
 puts "cal_cycles = $cal_cycles"
 report_trims $trims
 puts [linearity::report $calibrated]
