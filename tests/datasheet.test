@@ -74,4 +74,51 @@ test datasheet-3.6 {spec rows come from [[spec]] blocks only} -body {
     datasheet::spec_rows [list $path]
 } -result {{name inl figure dac.inl_lsb about {|INL| after calibration}}}
 
+# TRANSFER FIGURES
+test datasheet-4.1 {a run folder names its corner and sample} -body {
+    list [datasheet::run_place tt_sample_1] [datasheet::run_place ss_cold_sample_2] [datasheet::run_place tt]
+} -result {{tt sample 1} {ss_cold sample 2} tt}
+
+test datasheet-4.2 {the worst signed figure is the largest magnitude, in either order} -body {
+    list \
+        [datasheet::signed_figures {{"tt sample 1" 0.31} {"ss_cold sample 2" -0.52} {"ff_cold sample 1" 0.40}}] \
+        [datasheet::signed_figures {{"ff_cold sample 1" 0.40} {"ss_cold sample 2" -0.52} {"tt sample 1" 0.31}}]
+} -result {{0.31 -0.52 {ss_cold sample 2}} {0.31 -0.52 {ss_cold sample 2}}}
+
+proc dac_runs {name logs} {
+    set spec [tcltest::makeDirectory $name]
+    foreach {folder text} $logs {
+        set run [file join $spec dac $folder]
+        file mkdir $run
+        set channel [open [file join $run command.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $spec
+}
+
+test datasheet-4.3 {the transfer table carries the signed figures of every run} -body {
+    set spec [dac_runs transfer_spec [list \
+        tt_sample_1 "offset_error_mv = 0.0123\ngain_error_signed_pct = 0.3012\ngain_error_pct = 0.3012\nvref_drop_mv = 5.41\n" \
+        ss_cold_sample_2 "offset_error_mv = -0.0456\ngain_error_signed_pct = 0.2790\ngain_error_pct = 0.2790\nvref_drop_mv = 5.02\n"]]
+    lrange [split [datasheet::transfer_table $spec] \n] 2 end
+} -result [list \
+    "| offset error, VOUT at code 0 against VCM | 0.0123 | -0.0456 | mV | ss_cold sample 2 | dac bench, 1024 DC points after calibration, transistors, MSB array extracted |" \
+    "| gain error, V1023 - V0 against VCM - VREF | 0.3012 | 0.3012 | % | tt sample 1 | dac bench, 1024 DC points after calibration, transistors, MSB array extracted |" \
+    "| VREF pin above its source, the array current through the bench's 20 Ohm | 5.41 | 5.41 | mV | tt sample 1 | dac bench, 1024 DC points after calibration, transistors, MSB array extracted |"]
+
+test datasheet-4.4 {a dac log without a figure fails} -body {
+    set spec [dac_runs garbled_spec [list tt_sample_1 "offset_error_mv = 0.0123\ngain_error_pct = 0.3012\n"]]
+    datasheet::transfer_table $spec
+} -returnCodes error -match glob -result {*prints no gain_error_signed_pct*}
+
+test datasheet-4.5 {dac runs without tt sample 1 fail} -body {
+    set spec [dac_runs cold_spec [list ss_cold_sample_1 "offset_error_mv = 0.01\ngain_error_signed_pct = 0.3\nvref_drop_mv = 5.0\n"]]
+    datasheet::transfer_table $spec
+} -returnCodes error -match glob -result {*has no run at tt sample 1*}
+
+test datasheet-4.6 {no dac run at all fails} -body {
+    datasheet::transfer_table [tcltest::makeDirectory empty_spec]
+} -returnCodes error -match glob -result {*holds no run of the dac bench*}
+
 cleanupTests
