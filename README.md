@@ -2,7 +2,7 @@
 
 dacsteercal is a 10-bit, 500 kS/s self-calibrating resistor current-steering DAC on SKY130 for setting laser-bias and threshold levels in an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 85 C. With VCM at 0.6 V and VREF at 0.1 V the output spans 0.6 to 1.1 V, so one LSB is 0.489 mV.
 
-Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current either to the summing node (SUM) of the output amplifier or to a dummy node (DUM) that a unity-gain buffer holds at VCM. Both destinations sit at VCM, so the current and switch-node voltage of each leg stay the same at every code and VREF sees a constant load. The output amplifier and its feedback resistor turn the summed current into VOUT = VCM + code x 0.489 mV. After reset the logic samples VOUT at a reference code and trims each of the 15 MSB cells against that sample by a successive-approximation search.
+Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current either to the summing node (SUM) of the output amplifier or to a dummy node (DUM) that a unity-gain buffer holds at VCM. Both destinations sit at VCM, so the current and switch-node voltage of each leg stay the same at every code and VREF sees a constant load. The output amplifier and its feedback resistor Rf, built of the MSB main leg's own strips, turn the summed current into VOUT = VCM + code x (VCM - VREF)/1023 with VCM and VREF at the pins. After reset the logic samples VOUT at a reference code and trims each of the 15 MSB cells against that sample by a successive-approximation search.
 
 ```
  VREF ──┬──────────────────────┬───────────────────┐

@@ -17,7 +17,7 @@ Steering is a tanh of the gate voltage, so the model has no events. OpenVAF comp
 The model bench (benches/model.tcl) takes every parameter from the transistors at the bench's corner and mismatch sample, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 - The op-amp's gain at code 0 and full scale, its GBW and phase margin come from the loop bench's circuit (benches/loop.sp), run inside the model bench.
-- One dac_path deck sweeps 114 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit. Each leg's conductance is its meter current over its voltage, less the leakage common to all points.
+- One dac_path deck sweeps 115 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit, and last SUM moved 0.5 V down for Rf at full-scale voltage. Each leg's conductance is its meter current over its voltage, less the leakage common to all points. The model takes Rf from the 10 mV point, and the bench prints both (rf_kohm and rf_half_volt_kohm), which agree because the kit's simulated res_high_po has no voltage coefficient (see the notes on the feedback resistor).
 - The model amplifier's ro follows from the fall of gain between code 0 and full scale, gm1 from GBW over a 2 pF Miller capacitor, and gm2 from the code-0 phase margin with the output load.
 - The same deck then closes the loop and sweeps all 1024 codes at zero trim. The model sweeps the same codes, and model.inl_error_lsb is the largest code-by-code difference of the two INLs (linearity::difference).
 
