@@ -2,8 +2,8 @@
 * Rf is built of the MSB main leg's own strip, so Rf/R_leg is fixed by count
 * at every resistor corner, where a strip of another width moves by about 3%
 * against the legs. Four strings of four strips equal one strip, and each
-* strip sees a quarter of Rf's voltage, which divides the bow from the strip's
-* voltage coefficient by four.
+* strip sees a quarter of Rf's voltage, which cuts the bow from the strips'
+* voltage coefficient to about a quarter.
 .subckt rf_unit top bottom vss
 xstrip1_1 top n1_1 vss sky130_fd_pr__res_high_po_0p35 l=32.53
 xstrip1_2 n1_1 n1_2 vss sky130_fd_pr__res_high_po_0p35 l=32.53
