@@ -85,7 +85,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
-| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 78.7 dB to 78.8 and 61.1 dB at tt, sample 1), and the model's INL then misses the transistors'. | model_agreement (model bench) |
+| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 77.5 dB to 78.8 and 62.1 dB at tt, sample 1), and the model's INL then misses the transistors' by 0.30 LSB at ss_hot, sample 1. | model_agreement (model bench) |
 | bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
 | logic_search_sign | dacsteercal | the trim search in dac_ctrl takes cmp for the trial bit instead of its inverse | logic_bench (logic bench) |
 | narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |

@@ -37,6 +37,8 @@ The difference is a smooth bow with its largest value near a third of full scale
 
 With the planted fault opamp_short_cascode at tt, sample 1, the bench printed amp_gain_db 78.8 and 61.1 dB, inl_error_lsb 0.2878 (transistor INL 0.8613, model 0.6243) and 0.2069 at sample 2. At a full-scale gain of 61 dB the bow is large enough that the single-ro fit misses it by more than the model_agreement limit, so the fault's second entry names that row.
 
+Since Rf is built of main-leg strips (see the notes on the feedback resistor), the mismatch draws after Rf in the netlist have moved. The fault's own run in `signoff run signoff/dacsteercal.toml --only faults -j 2` at commit 18305e6 gave amp_gain_db 78.8 and 62.1 dB at tt, sample 1, and inl_error_lsb 0.2359 and 0.1821 at tt, 0.2960 and 0.2416 at ss_hot, 0.1775 and 0.1486 at ss_cold, 0.1747 and 0.1256 at ff_cold (samples 1 and 2). The row now fails at ss_hot sample 1 alone, by 0.046 LSB, so the fault is caught with little to spare. That run was stopped once both op-amp faults had finished, because its clean run of the whole specification on one core would have taken hours.
+
 ## Model with the logic
 
 The model_cal bench (`tclsh benches/model.tcl cal`) measures the weights and amplifier at its seed as above, without the code sweep, and runs the model with dac_ctrl through d_cosim, the sampler and preamp modules, and an XSPICE latch (adc_bridge, inverter and D flip-flop) clocked by strobe. Reset is released at 2.02 us and the calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us (500 kS/s), 1024 samples of a full-scale sine of 21 cycles, which puts it at 10.254 kHz and keeps the record coherent. VOUT is read 1.9 us after each load, and tools/spectrum.tcl gives the SFDR against the largest other bin. INL and DNL come from a model DC sweep with the trims that the calibration found and the half step on.

@@ -97,3 +97,10 @@ The other benches that close the output loop were run at every corner on the sam
 
 - trimstep (`--out build/signoff/rf.trimstep`): residual_lsb at worst 0.0594 LSB at ss_hot against 0.07 LSB, where the run at commit 984df3c gave 0.0613 LSB.
 - calnoise (`--out build/signoff/rf.calnoise`): noise_uv at worst 42.643 uV at ss_hot and 85 C against 50 uV, where the run at commit 984df3c gave 42.583 uV.
+
+## Planted faults
+
+`signoff run signoff/dacsteercal.toml --only faults -j 2 --out build/signoff/rf.faults` at commit 18305e6 was stopped once both op-amp faults had finished, because its clean run of the whole specification on one core would have taken hours. The bias and logic faults did not run, and neither of their benches holds Rf.
+
+- opamp_short_cascode: gain_db at full scale 62.0 dB at tt and 60.3 dB at ss_hot against 66 dB, so open_loop_gain fails at every corner.
+- opamp_short_cascode_model: inl_error_lsb 0.2359 at tt and 0.2960 at ss_hot, sample 1, against 0.25 LSB. Only ss_hot sample 1 fails, by 0.046 LSB, where the circuit before this change gave 0.2878 at tt. The margin moved with the mismatch draws that the new strips shifted, and the notes on the model record the figures.
