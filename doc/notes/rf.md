@@ -93,10 +93,12 @@ The strips add capacitance to the substrate along Rf. The scratch deck above, wi
 
 The same bench at tt on the tree of commit 102d8bf, before the change, gave 65.556, 108.367 and 68.948 deg and the same gains (89.72 and 77.18 dB). The strips cost 2.6 deg at code 0, and the worst margin, 62.987 deg at tt, keeps 8 deg over the 55 deg limit.
 
-The other benches that close the output loop were run at every corner on the same commit, each with its row met:
+The other benches that hold Rf were run on the same circuit, at every corner of their rows, each with its row met:
 
 - trimstep (`--out build/signoff/rf.trimstep`): residual_lsb at worst 0.0594 LSB at ss_hot against 0.07 LSB, where the run at commit 984df3c gave 0.0613 LSB.
 - calnoise (`--out build/signoff/rf.calnoise`): noise_uv at worst 42.643 uV at ss_hot and 85 C against 50 uV, where the run at commit 984df3c gave 42.583 uV.
+- buffer (`--out build/signoff/rf.buffer`): pm_deg at worst 107.21 deg at ff_cold, as in the run at commit 984df3c.
+- power (`--out build/signoff/rf.power`, tt): total_mw at worst 1.1787 mW against 1.6 mW, as in the run at commit 984df3c.
 
 ## Planted faults
 
