@@ -2,7 +2,7 @@
 
 dacsteercal is a 10-bit, 500 kS/s self-calibrating resistor current-steering DAC on SKY130 for setting laser-bias and threshold levels in an optical-link transceiver. It runs from 1.62 to 1.98 V over -40 to 85 C. With VCM at 0.6 V and VREF at 0.1 V the output spans 0.6 to 1.1 V, so one LSB is 0.489 mV.
 
-Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current either to the summing node (SUM) of the output amplifier or to a dummy node (DUM) that a unity-gain buffer holds at VCM. Both destinations sit at VCM, so the current and switch-node voltage of each leg stay the same at every code and VREF sees a constant load. The output amplifier and its feedback resistor turn the summed current into VOUT = VCM + code x 0.489 mV. After reset the logic samples VOUT at a reference code and trims each of the 15 MSB cells against that sample by a successive-approximation search.
+Every leg of the array is a res_high_po resistor from VREF to a switch node, and an nfet_01v8 pair steers its current either to the summing node (SUM) of the output amplifier or to a dummy node (DUM) that a unity-gain buffer holds at VCM. Both destinations sit at VCM, so the current and switch-node voltage of each leg stay the same at every code and VREF sees a constant load. The output amplifier and its feedback resistor Rf, built of the MSB main leg's own strips, turn the summed current into VOUT = VCM + code x (VCM - VREF)/1023 with VCM and VREF at the pins. After reset the logic samples VOUT at a reference code and trims each of the 15 MSB cells against that sample by a successive-approximation search.
 
 ```
  VREF ──┬──────────────────────┬───────────────────┐
@@ -86,7 +86,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
-| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 78.7 dB to 78.8 and 61.1 dB at tt, sample 1), and the model's INL then misses the transistors'. | model_agreement (model bench) |
+| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 77.5 dB to 78.8 and 62.1 dB at tt, sample 1), and the model's INL then misses the transistors' by 0.30 LSB at ss_hot, sample 1. | model_agreement (model bench) |
 | bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
 | logic_search_sign | dacsteercal | the trim search in dac_ctrl takes cmp for the trial bit instead of its inverse | logic_bench (logic bench) |
 | narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |

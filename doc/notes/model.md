@@ -17,7 +17,7 @@ Steering is a tanh of the gate voltage, so the model has no events. OpenVAF comp
 The model bench (benches/model.tcl) takes every parameter from the transistors at the bench's corner and mismatch sample, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 - The op-amp's gain at code 0 and full scale, its GBW and phase margin come from the loop bench's circuit (benches/loop.sp), run inside the model bench.
-- One dac_path deck sweeps 114 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit. Each leg's conductance is its meter current over its voltage, less the leakage common to all points.
+- One dac_path deck sweeps 115 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit, and last SUM moved 0.5 V down for Rf at full-scale voltage. Each leg's conductance is its meter current over its voltage, less the leakage common to all points. The model takes Rf from the 10 mV point, and the bench prints both (rf_kohm and rf_half_volt_kohm), which agree because the kit's simulated res_high_po has no voltage coefficient (see the notes on the feedback resistor).
 - The model amplifier's ro follows from the fall of gain between code 0 and full scale, gm1 from GBW over a 2 pF Miller capacitor, and gm2 from the code-0 phase margin with the output load.
 - The same deck then closes the loop and sweeps all 1024 codes at zero trim. The model sweeps the same codes, and model.inl_error_lsb is the largest code-by-code difference of the two INLs (linearity::difference).
 
@@ -36,6 +36,8 @@ At tt (`signoff sim signoff/dacsteercal.toml model --corner tt`, MSB array extra
 The difference is a smooth bow with its largest value near a third of full scale, while the DNL of the two sweeps (transistor.txt and model.txt in the run folder) differs by less than 0.001 LSB at every code in both samples. So the weights carry the steps, and what is left is the finite-gain bow, which the model draws a little smaller than the transistors do. The fitted amplifier has one ro for every load, which is the likely reason.
 
 With the planted fault opamp_short_cascode at tt, sample 1, the bench printed amp_gain_db 78.8 and 61.1 dB, inl_error_lsb 0.2878 (transistor INL 0.8613, model 0.6243) and 0.2069 at sample 2. At a full-scale gain of 61 dB the bow is large enough that the single-ro fit misses it by more than the model_agreement limit, so the fault's second entry names that row.
+
+Since Rf is built of main-leg strips (see the notes on the feedback resistor), the mismatch draws after Rf in the netlist have moved. The fault's own run in `signoff run signoff/dacsteercal.toml --only faults -j 2` at commit 18305e6 gave amp_gain_db 78.8 and 62.1 dB at tt, sample 1, and inl_error_lsb 0.2359 and 0.1821 at tt, 0.2960 and 0.2416 at ss_hot, 0.1775 and 0.1486 at ss_cold, 0.1747 and 0.1256 at ff_cold (samples 1 and 2). The row now fails at ss_hot sample 1 alone, by 0.046 LSB, so the fault is caught with little to spare. That run was stopped once both op-amp faults had finished, because its clean run of the whole specification on one core would have taken hours.
 
 ## Model with the logic
 
