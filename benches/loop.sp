@@ -65,8 +65,12 @@ echo "vout at code 0, full scale, sampling: $&v(out_z) $&v(out_f) $&v(out_s)"
 * in the signal path of each state. Under mismatch the copies are separate
 * draws, so the op-amp bench steps one copy instead.
 let dc_gain = (v(out_f) - v(out_z))/(v(xz.inn) - v(xf.inn))
-let dc_gain_db = db(dc_gain)
-echo "dc_gain_db = $&dc_gain_db"
+if dc_gain > 0
+  let dc_gain_db = db(dc_gain)
+  echo "dc_gain_db = $&dc_gain_db"
+else
+  echo "DC gain not taken: the copies' input offsets differ by more than the full-scale error"
+end
 foreach state z f s
   let least = 10
   foreach device tail in_n in_p cp_a cp_b load_a load_b out

@@ -85,11 +85,12 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
-| opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 0.5 um | open_loop_gain (loop bench) |
-| opamp_short_cascode_model | dacsteercal | the same patch, judged through the model. The model bench takes the op-amp's gain from the loop circuit (amp_gain_db at code 0 and full scale fell from 89.3 and 77.5 dB to 78.8 and 62.1 dB at tt, sample 1), and the model's INL then misses the transistors' by 0.30 LSB at ss_hot, sample 1. | model_agreement (model bench) |
+| opamp_short_cascode | dacsteercal | the output-side NMOS cascode of the op-amp at L = 0.15 um instead of 1 um | opamp_dc_gain (op-amp bench) |
 | bias_startup_gate | dacsteercal | the gate of the bias cell's start-up pull-up tied to vdd | bias_startup (bias bench) |
 | logic_search_sign | dacsteercal | the trim search in dac_ctrl takes cmp for the trial bit instead of its inverse | logic_bench (logic bench) |
 | narrow_sum_bus | msb_array | the SUM bus of the array drawn 3 um wide | the bus report of `make layout` |
+
+The specification asks for a circuit fault that moves a figure of the model. With the op-amp of 60 uA sinks no such fault is caught yet: the short cascode above moves the model bench's amp_gain_db but leaves model_agreement met, so that fault stands open in signoff/pending with its figures.
 
 ## Tree
 
@@ -101,7 +102,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | rtl/ | dac_ctrl.sv and its d_cosim wrapper |
 | model/ | dacsteercal.va, the Verilog-A model of the array, the op-amp, the sampler and the preamp, and dacsteercal.spice, which wires it like dac_path |
 | flow/ | the OpenROAD flow's configuration, SDC, post-CTS step and run.tcl, which runs the flow and times the routed logic |
-| benches/ | the dac, model and logic command benches (Tcl) with their shared deck procedures, the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches |
+| benches/ | the dac, model and logic command benches (Tcl) with their shared deck procedures, the logic's Icarus testbench and reset test, and the plain ngspice decks of the other benches, among them the op-amp bench (opamp.sp), which steps one core between code 0 and full scale |
 | tools/ | the netlister, the d_cosim build, the INL/DNL and SFDR measurements, the results table, the datasheet generator, the crossings and mismatch runners with their shared run pool, and the layout plot |
 | signoff/ | dacsteercal.toml (the whole DAC, with the locked limits it includes), msb_array.toml (the drawn array, kind analog) and the pending list |
 | tests/ | tcltest suite and its inputs, and the planted faults in tests/faults/ |

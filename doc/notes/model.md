@@ -39,6 +39,8 @@ With the planted fault opamp_short_cascode at tt, sample 1, the bench printed am
 
 Since Rf is built of main-leg strips (see the notes on the feedback resistor), the mismatch draws after Rf in the netlist have moved. The fault's own run in `signoff run signoff/dacsteercal.toml --only faults -j 2` at commit 18305e6 gave amp_gain_db 78.8 and 62.1 dB at tt, sample 1, and inl_error_lsb 0.2359 and 0.1821 at tt, 0.2960 and 0.2416 at ss_hot, 0.1775 and 0.1486 at ss_cold, 0.1747 and 0.1256 at ff_cold (samples 1 and 2). The row now fails at ss_hot sample 1 alone, by 0.046 LSB, so the fault is caught with little to spare. That run was stopped once both op-amp faults had finished, because its clean run of the whole specification on one core would have taken hours.
 
+On the op-amp of 60 uA sinks (see the amplifier notes) the same patch leaves model_agreement met. The model bench at tt printed amp_gain_db 70.0 to 84.4 dB over code 0 and full scale in samples 1 and 2 (79.8 to 92.1 dB without the patch) and inl_error_lsb 0.0365 and 0.0516, because the transfer now keeps more than 59 dB, where the bow is small whatever the fit. An output sink of one unit in place of 22 gave 0.0747 to 0.1126 LSB at tt and ss_hot. Both were scratch runs of the model bench on patched copies (`signoff sim ... model --corner tt,ss_hot`) made before Rf was built of strips, so with the single 2p85 strip. The model's entry of the fault was therefore removed, and a circuit fault that the model must show stands open in signoff/pending.
+
 ## Model with the logic
 
 The model_cal bench (`tclsh benches/model.tcl cal`) measures the weights and amplifier at its seed as above, without the code sweep, and runs the model with dac_ctrl through d_cosim, the sampler and preamp modules, and an XSPICE latch (adc_bridge, inverter and D flip-flop) clocked by strobe. Reset is released at 2.02 us and the calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us (500 kS/s), 1024 samples of a full-scale sine of 21 cycles, which puts it at 10.254 kHz and keeps the record coherent. VOUT is read 1.9 us after each load, and tools/spectrum.tcl gives the SFDR against the largest other bin. INL and DNL come from a model DC sweep with the trims that the calibration found and the half step on.

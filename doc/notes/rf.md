@@ -32,7 +32,7 @@ The dac bench prints both from its trimmed DC sweep, against VCM and VREF at the
 - gain_error_signed_pct, (V1023 - V0) / (VCM - VREF) - 1, and gain_error_pct, its magnitude, which the gain_error row holds to at most 1% at tt, ss_hot, ss_cold and ff_cold with samples 1 and 2.
 - vref_drop_mv, the VREF pin above its source. The constant array current drops about 5.4 mV across the bench's 20 Ohm, which against the source would be a gain error of about -1.1% that belongs to the board.
 
-At tt, `signoff sim signoff/dacsteercal.toml dac --corner tt -j 2 --out build/signoff/rf.dac` (MSB array extracted, other blocks schematic), with every dac row met:
+These runs were made with the op-amp of 40 uA sinks, before the change recorded in the amplifier notes. At tt, `signoff sim signoff/dacsteercal.toml dac --corner tt -j 2 --out build/signoff/rf.dac` (MSB array extracted, other blocks schematic), with every dac row met:
 
 | Figure | Sample 1 | Sample 2 |
 |---|---|---|
