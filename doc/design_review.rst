@@ -190,5 +190,5 @@ Runs of the dac bench with mismatch draws other than samples 1 and 2 showed the 
    * - 27
      - Larger fold and sink currents raise power and the op-amp's noise outside the input pair.
      - minor
-     - the DUM buffer runs from a 2.5 uA ib_buf; calibration noise is run at every corner at 85 C and at the crossings
+     - the DUM buffer runs from an ib_buf sink of half the width (2.32 uA at tt); calibration noise is run at every corner at 85 C and at the crossings
      - power row; cal_noise row; `make crossings`

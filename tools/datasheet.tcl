@@ -86,6 +86,7 @@ namespace eval datasheet {
         dac        "transistors, MSB array extracted"
         power      "transistors, MSB array extracted"
         loop       "transistors, MSB array extracted"
+        opamp      "transistors, MSB array extracted"
         buffer     "transistors, MSB array extracted"
         trimstep   "transistors, MSB array extracted"
         calnoise   "transistors, MSB array extracted"

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 740 210 0 1 {name=l36 sig_type=std_logic lab=ib_buf}
 C {devices/lab_pin.sym} 700 240 0 0 {name=l37 sig_type=std_logic lab=nbf}
 C {devices/lab_pin.sym} 740 270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 740 240 0 1 {name=l39 sig_type=std_logic lab=vss}
-T {half of Mn1, 2.5 uA: the DUM buffer needs no slew} 660 285 0 0 0.2 0.2 {}
+T {half the width of Mn1, 2.3 uA at tt: the DUM buffer needs no slew} 660 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 240 0 0 {name=Mout_pre L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 210 0 1 {name=l40 sig_type=std_logic lab=ib_pre}
 C {devices/lab_pin.sym} 940 240 0 0 {name=l41 sig_type=std_logic lab=nbf}

@@ -2,46 +2,47 @@
 
 ## Design
 
-One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/1), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 60 uA (half the tail plus a 25 uA fold) and NMOS cascodes of 80/1, with a low-voltage PMOS cascode mirror of 80/2 loads and 160/1 cascodes on top. The second stage is an lvt PMOS (W/L 40/0.5) with a 110 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib. The fold voltage is set by a replica of the NMOS cascode at twice the cascodes' current density over a 92 kOhm res_high_po strip, and the PMOS cascode gate by a self-cascode of 20/4 over 8/2. The gate of the output sink is fed through about 170 kOhm of res_high_po with 0.5 pF of MIM to vss, because bias noise in that current lands on VOUT directly. The DUM buffer is the same cell on a 2.5 uA ib_buf, so every current in it is half.
+One op-amp cell serves as the output amplifier and as the DUM buffer. Its input pair is pfet_01v8_lvt (W/L 240/1), each device in a well tied to the tail, fed by one lvt tail device of 70 uA. The pair folds into degenerated NMOS sinks of 60 uA (half the tail plus a 25 uA fold) and NMOS cascodes of 80/1, with a low-voltage PMOS cascode mirror of 80/2 loads and 160/1 cascodes on top. The second stage is an lvt PMOS (W/L 40/0.5) with a 110 uA NMOS sink. A 7.3 pF cap_mim_m3_1 with a 4.4 kOhm res_high_po nulling resistor compensates it. Every bias inside the cell is mirrored from the diode at ib. The fold voltage is set by a replica of the NMOS cascode at twice the cascodes' current density over a 92 kOhm res_high_po strip, and the PMOS cascode gate by a self-cascode of 20/4 over 8/2. The gate of the output sink is fed through about 170 kOhm of res_high_po with 0.5 pF of MIM to vss, because bias noise in that current lands on VOUT directly. The DUM buffer is the same cell on a 2.5 uA ib_buf, so every current in it is a little under half (ib_buf is 2.32 uA at tt).
 
 The bias cell is a beta multiplier (K = 4, 18.5 kOhm res_high_po) with lvt PMOS mirrors. A weak PMOS pull-up and an NMOS kick device start it, and the kick turns off once the NMOS gate line is up. Three copies of the NMOS diode (W/L 4/4) sink the outputs.
 
 | Cell | Ports | Nominal currents at tt |
 |---|---|---|
 | opamp | inp inn out ib vdd vss | ib 5 uA sunk by the bias cell, about 250 uA from vdd (the DUM buffer about 125 uA) |
-| bias | vdd vss ib_amp ib_buf ib_pre | sinks of 5.03 uA (ib_amp, ib_pre) and 2.5 uA (ib_buf) |
+| bias | vdd vss ib_amp ib_buf ib_pre | sinks of 5.03 uA (ib_amp, ib_pre) and 2.32 uA (ib_buf) at tt |
 
 PMOS devices other than the input pair are lvt too. A device sweep gave pfet_01v8 at W/L 4/1 and 5 uA a source-gate voltage of 1.18 V at tt and 1.28 V at ss and -40 C. The mirror and output gates would then sit near 0.35 V on a 1.62 V supply, below the NMOS cascodes.
 
 ## Results
 
-Figures from the loop, buffer and bias benches in the clean-clone CI run at commit c8ad238 (`signoff run signoff/dacsteercal.toml`), with the bias cell biasing the op-amps and the extracted MSB array in the loops. Gain and GBW are given at code 0 and full scale, and phase margin at code 0, full scale and while sampling. GBW is |A| x f at 100 kHz.
+Figures from the clean-clone CI run at commit 2a6bbf1 (`signoff run signoff/dacsteercal.toml`), with the bias cell biasing the op-amps, Rf of main-leg strips and the extracted MSB array in the loops. Gain and GBW are given at code 0 and full scale, phase margin and headroom at code 0, full scale and while sampling. GBW is |A| x f at 100 kHz. The loop, buffer and bias benches run nominal devices; the op-amp bench runs mismatch samples 1 to 5.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop gain_db | 89.7, 77.2 | 91.1, 76.8 | 88.4, 73.7 | 91.8, 78.2 |
-| loop pm_deg | 65.6, 108.4, 68.9 | 66.9, 109.7, 83.4 | 67.2, 107.6, 77.4 | 65.8, 108.6, 66.7 |
-| loop gbw_mhz | 9.27, 7.88 | 6.56, 5.68 | 6.95, 5.68 | 12.9, 11.1 |
-| loop tail_headroom_v | 0.60 | 0.31 | 0.44 | 0.76 |
-| buffer pm_deg | 118.0, 109.5 | 128.4, 111.6 | 125.1, 108.4 | 107.2, 111.0 |
-| bias start_us (1 us, 100 us) | 2.59, 0 | 3.45, 0 | 3.45, 0 | 1.84, 0 |
-| bias ib_ua | 5.03 | 3.26 | 4.65 | 5.32 |
+| loop gain_db | 92.3, 79.9 | 90.6, 77.5 | 91.2, 76.9 | 94.0, 81.4 |
+| loop pm_deg | 63.1, 103.8, 76.0 | 78.6, 109.0, 92.9 | 66.9, 106.3, 85.1 | 57.6, 100.3, 67.7 |
+| loop gbw_mhz | 11.0, 9.53 | 7.31, 6.42 | 8.41, 7.05 | 15.2, 13.3 |
+| loop dc_gain_db (code 0 to full scale) | 72.7 | 70.8 | 71.4 | 74.0 |
+| loop headroom_v (least of three states) | 0.080 | 0.064 | 0.078 | 0.077 |
+| loop tail_headroom_v | 0.50 | 0.22 | 0.33 | 0.66 |
+| opamp slew_vus (five samples, both edges) | 3.85 to 6.30 | 2.27 to 3.79 | 3.05 to 5.15 | 4.97 to 7.61 |
+| opamp dc_gain_db (five samples, both ranges) | 67.6 to 75.7 | 64.9 to 74.3 | 66.6 to 73.5 | 68.9 to 77.2 |
+| opamp headroom_v (five samples, three states) | 0.069 to 0.088 | 0.053 to 0.071 | 0.067 to 0.086 | 0.066 to 0.085 |
+| buffer pm_deg | 112.5, 100.1 | 110.9, 99.8 | 112.4, 99.9 | 112.9, 100.7 |
+| bias start_us (1 us, 100 us) | 2.55, 0 | 3.40, 0 | 3.42, 0 | 1.81, 0 |
+| bias ib_ua (ib_amp, ib_buf) | 5.03, 2.32 | 3.26, 1.43 | 4.65, 2.11 | 5.32, 2.47 |
 
-The loops take their loads from dac_core (see below). Before the output sink filter and the larger cascodes, and with stand-in loads, the loop gave 76.2 dB and 74.1 deg at tt and the op-amp drew 137 uA at code 0 at tt (86, 125 and 147 uA at ss_cold, ss_hot and ff_cold).
+The phase margin at code 0 at ff_cold, 57.6 degrees, is under the plan's aim of 60 degrees and above the 55 degree row. The 1 um input pair and the larger fold and output currents moved the non-dominant poles, and the nulling resistor was left at 4.4 kOhm.
 
-At ff, 85 C the loop gives 67.3 dB of gain at code 0 at 1.98 V and 69.8 dB at 1.62 V (`--corner ff_cold --at temp=85`, with `--at vdd=1.62`, on the stand-in loads), 1.3 dB and 3.8 dB above the 66 dB row. The cell before these changes gave 67.1 and 68.0 dB there, so the margin was already thin at that crossing. `make crossings` gives the same 67.3 dB on the whole core (doc/notes/crossings.md).
+In this run both the buffer bench's and the op-amp bench's operating points converged only through ngspice's transient fallback (signoff notes it for each), while the loop bench converged directly. The op-amp bench's case stands in signoff/pending.
 
-In the CI run the buffer bench's operating point converged only through ngspice's transient fallback at every corner (signoff notes it), while the loop bench converged directly. Giving the hold node a DC path (sampler closed) did not change this. The phase margins are taken around that transient operating point, and they moved by up to 0.14 degrees between three clean-clone runs of the same netlists (107.24, 107.26 and 107.12 deg at ff_cold), while the worst figure of every other row repeated.
+The hand-deck figures below (noise, swing, VCM step, bias sinks) were taken on the op-amp of 40 uA sinks and were not repeated on the present cell:
 
-Figures from hand decks with the same models and netlists:
-
-- Input-referred noise at 1 MHz from .noise (unity gain, ib from an ideal source at the bias cell's value): 8.7 nV/rtHz at tt, 8.8 at ss_cold, 10.4 at ss_hot, 6.9 at ff_cold, against 9.0, 9.1, 10.8 and 7.1 before the larger cascodes. The input pair gives about 6.3 nV/rtHz of it at tt.
-- Output swing, taken where the error at SUM reaches 1 mV with Rf in the loop and a test current on SUM: down to 0.53 V at tt and 0.554 V at ss_cold (sinking about 25 uA). Upwards the error stays below 1 mV to 1.40 V at ss_hot and 1.48 V at ss_cold, and over the whole sweep (0.45 mA) at tt and ff_cold.
-- A 10 mV step on VCM at code 0 overshoots by 1.3% at tt and ff_cold. The buffer, loaded by 1.84 kOhm and 2 pF, does not overshoot.
+- Input-referred noise at 1 MHz from .noise (unity gain, ib from an ideal source at the bias cell's value): 8.7 nV/rtHz at tt, 8.8 at ss_cold, 10.4 at ss_hot, 6.9 at ff_cold. The input pair gave about 6.3 nV/rtHz of it at tt.
+- Output swing, taken where the error at SUM reaches 1 mV with Rf in the loop and a test current on SUM: down to 0.53 V at tt and 0.554 V at ss_cold.
+- A 10 mV step on VCM at code 0 overshot by 1.3% at tt and ff_cold. The buffer, loaded by 1.84 kOhm and 2 pF, did not overshoot.
 - The bias sinks give 5.06 uA with 1.3 V on their outputs and 4.84 uA with 0.3 V at tt. The benches load them with lvt diodes, as in the op-amp.
-- With the kick device removed, the cell stays at 20 pA. The bias bench then prints the whole window after each ramp as start_us (123 us and 24 us, lower bounds), so the row fails on a figure.
-
-Missed targets of the plan (none is a row of the specification): noise above 7 nV/rtHz at every corner but ff_cold, supply current 147 uA at ff_cold against 140 uA (stand-in bench), and a full-scale GBW of 5.68 MHz at ss_cold and ss_hot against 6 MHz. The full-scale step still settles within 1.32 us at every corner in the dac bench. The op-amp's offset over mismatch samples was not run.
+- With the kick device removed, the bias cell stays at 20 pA. The bias bench then prints the whole window after each ramp as start_us (123 us and 24 us, lower bounds), so the row fails on a figure.
 
 ## Loops on the whole core
 
@@ -65,7 +66,15 @@ The cell above replaced one with 40 uA sinks, a 5 uA fold, a 35 uA output sink, 
 
 - **Rising slew.** During a rising step SUM falls about 0.15 V and the inverting-side input device takes the whole tail, but its drain rises until it leaves saturation, so it carries only its own sink's current and the rest of the tail goes to the other device. The output side then pulls the first-stage output down with 2 x I_sink - I_tail, which was 10 uA out of 80 and 70 uA, so a few percent of mismatch moved the slew by tens of percent. The waveforms of one ss_cold draw showed this directly (9.8 uA still in the non-inverting input device while slewing). Sinks of 12 units against a 14-unit tail give 10 units, 50 uA at tt.
 - **Falling slew.** Once the output PMOS is off, the first stage keeps pushing its slewing current through the Miller capacitor into VOUT, so VOUT falls at (I_pull - I_first)/C_load until the first-stage output reaches the rail, and only then at I_pull/(C_load + Cc). The output sink is 22 units for that reason, 110 uA at tt and about 72 uA at ss_cold.
-- **Gain of the transfer.** In the loop the code's current flows through Rf into the virtual ground at SUM, so the output stage sees Rf as its load. The incremental gain of the transfer is then about A1 x gm2 x Rf, where gm2 is set by the output device's current: at code 0 that is the sink alone. The loop bench's AC gain at code 0 is taken with no load current and said 67 to 90 dB, while the old cell's transfer gained 60.8 dB between codes 0 and 64 at tt. The larger output sink raises gm2 at low codes, and the 1 um input pair, the 2 um mirror and the 1 um cascodes raise A1, so the transfer now gains 66 to 77 dB at the four corners on nominal devices.
-- **Headroom at fast and hot.** At ff, 85 C and 1.62 V the output PMOS needs little gate drive at code 0, which lifts the first-stage output to about 0.4 V below vdd and put the output-side PMOS cascode in triode. At ss_cold the PMOS loads need the most drop. The cascode bias sets how the space is shared between the loads and the cascodes, and the mirror-side cascode only gets the loads' source-gate voltage minus their drop. A self-cascode of 20/4 over 8/2 leaves at least 54 mV at every corner and crossing on nominal devices. The bias devices are four times the area they were, because the mismatch of the first 4/1 and 10/2 devices alone spread the headroom by about 7 mV (sigma over five samples).
+- **Gain of the transfer.** In the loop the code's current flows through Rf into the virtual ground at SUM, so the output stage sees Rf as its load. The incremental gain of the transfer is then about A1 x gm2 x Rf, where gm2 is set by the output device's current: at code 0 that is the sink alone. The loop bench's AC gain at code 0 is taken with no load current and said 67 to 90 dB, while the old cell's transfer gained 60.8 dB between codes 0 and 64 at tt. The larger output sink raises gm2 at low codes, and the 1 um input pair, the 2 um mirror and the 1 um cascodes raise A1, so the transfer now gains 64.9 to 77.2 dB over five mismatch samples at the four locked corners (clean-clone CI run at 2a6bbf1).
+- **Headroom at fast and hot.** At ff, 85 C and 1.62 V the output PMOS needs little gate drive at code 0, which lifts the first-stage output to about 0.4 V below vdd and put the output-side PMOS cascode in triode. At ss_cold the PMOS loads need the most drop. The cascode bias sets how the space is shared between the loads and the cascodes, and the mirror-side cascode only gets the loads' source-gate voltage minus their drop. Three self-cascode biases were tried in scratch decks on nominal devices, giving the least Vds - Vdsat at ss_cold and at ff, 85 C, 1.62 V with resistors low:
+
+  | Self-cascode (upper over lower, W/L in um) | ss_cold | ff, 85 C, 1.62 V |
+  |---|---|---|
+  | 10/2 over 4/1 | 0.054 V (loads) | 0.069 V |
+  | 8/2 over 4/1 | 0.065 V | 0.049 V (mirror-side cascode) |
+  | 20/4 over 8/2, kept | 0.064 V | 0.048 V (mirror-side cascode) |
+
+  The first bias spread the headroom by about 7 mV over five mismatch samples, most of it from its own small devices, and put ss_cold sample 3 at 0.042 V, so the kept bias uses devices of four times the area and leaves ss_cold the larger share. The locked corners then hold 50 mV under mismatch, and the fast-hot-low-supply crossing does not (see the mismatch notes). A mirror with more room than the low-voltage cascode would be needed there.
 - **Cost.** The output amplifier draws about 250 uA from vdd against 137 uA. The DUM buffer, which sources the array's current at code 0 but needs no slew, runs at half bias, so the power at tt stays at 1.32 mW from VDD and VREF (power bench at tt). Calibration noise rose to 46.7 uV at ss_hot and 85 C against 42.6 uV.
 - **A stalled bench.** The first op-amp bench stepped the code source itself, which every thermometer and binary line decodes with a step function, so each line switched within picoseconds of the others and ngspice took 16,576 time points in 7 us (3.8 minutes). Each line now takes its level from the DC code and adds a common PWL step with 1 ns edges, which needs 724 points (11 s).
