@@ -11,7 +11,7 @@ source [file join $root tools linearity.tcl]
 source [file join $root benches deck.tcl]
 
 # TIMELINE
-# Clock edges are at 50 ns + k x 100 ns. Calibration ends 244 cycles after
+# Clock edges are at 51 ns + k x 100 ns. Calibration ends 244 cycles after
 # the first edge after reset release, near 31.45 us. Codes are loaded on the
 # edges below and each is held 2.5 us; the settled value is the mean over
 # the last 0.5 us of the hold.
@@ -46,7 +46,6 @@ set common [pin_sources]
 # DECK 1: POWER-UP, CALIBRATION, CODE STEPS
 set stimulus {}
 lappend stimulus "vsup vdd_src 0 pwl(0 0 1u {vdd})" "rsup vdd_src vdd 0.5"
-lappend stimulus "vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)" "rclk clk_src clk 50"
 lappend stimulus [pwl_steps vrst rst_n 0 {{vdd}} [list $release 1]]
 
 set load_steps {}
@@ -62,17 +61,18 @@ for {set bit 9} {$bit >= 0} {incr bit -1} {
     lappend stimulus [pwl_steps vcode$bit code$bit 0 {{vdd}} $steps]
 }
 
-set inputs [concat cmp load [bus code 9] rst_n clk]
+set inputs [concat cmp load [bus code 9] rst_n]
 set outputs [concat strobe cal_done az sample half [bus trim 74] extra [bus lsb 5] [bus msb 14]]
 set digital_in [lmap node $inputs {string cat d_ $node}]
 set digital_out [lmap node $outputs {string cat d_ $node}]
 
 set logic [join [list \
     "* logic through d_cosim" \
+    [logic_clock $period] \
     "abridge_in \[[join $inputs]\]\n+ \[[join $digital_in]\] to_digital" \
     ".model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})" \
     ".model dac_ctrl_logic d_cosim simulation=\"$library\"" \
-    "alogic \[[join $digital_in]\]\n+ \[[join $digital_out]\] dac_ctrl_logic" \
+    "alogic \[[join $digital_in] d_clk\]\n+ \[[join $digital_out]\] dac_ctrl_logic" \
     "abridge_out \[[join $digital_out]\]\n+ \[[join $outputs]\] to_analog" \
     ".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)"] \n]
 

@@ -163,10 +163,24 @@ proc zero_trims {} {
 }
 
 # Clock cycles from the first edge after the reset release to cal_done, with
-# edges at 50 ns + k x PERIOD
+# edges at 51 ns + k x PERIOD
 proc calibration_cycles {release done period} {
-    set first_edge [expr {50e-9 + ceil(($release - 50e-9) / $period) * $period}]
+    set first_edge [expr {51e-9 + ceil(($release - 51e-9) / $period) * $period}]
     return [expr {round(($done - $first_edge) / $period)}]
+}
+
+# LOGIC CLOCK
+# An XSPICE oscillator drives the logic's clock as an event, with edges at
+# 51 ns + k x PERIOD. An analog pulse into a bridge cut the time step at every
+# edge, which took a quarter of the dac bench's transient and nearly all of
+# the model's. A 1 ns delay keeps d_cosim from scheduling its first output
+# before the present time.
+proc logic_clock {period} {
+    set rate [expr {1.0 / $period}]
+    return [join [list \
+        "vrate rate 0 1" \
+        "aclock rate d_clk clock" \
+        ".model clock d_osc(cntl_array=\[0 2\] freq_array=\[$rate $rate\] duty_cycle=0.5\n+ init_phase=0 rise_delay=1n fall_delay=1n)"] \n]
 }
 
 # TRIM FIGURES

@@ -2,51 +2,21 @@ loop gain and open-loop gain of the output op-amp
 
 .include spice/dac_core.spice
 
-* One copy of the whole core for each array state, with the drivers, the
-* sampler, the preamp and the parked latch on VOUT. A Middlebrook probe
-* (vprobe and iprobe, both zero at DC) sits between SUM and the inverting
-* input. Every MSB line takes the level msb, every LSB line the level lsb,
-* and each trim is 10000. The latch is parked with strobe high.
-.subckt loop_core vdd vss vref vcm out sum msb lsb extra half sample
-xcore vdd vss vref vcm out vdd
-+ msb msb msb msb msb msb msb msb msb msb msb msb msb msb msb
-+ lsb lsb lsb lsb lsb lsb
-+ extra
-+ vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss
-+ half sample sample cmp sum inn dum dum dac_core
-cload out vss 5p
-vprobe inn sum 0 ac 0
-iprobe 0 inn 0 ac 0
-.ends
+.include benches/loop_core.spice
 
 * SOURCES
 vsupply supply 0 {vdd}
 rsupply supply vdd 2
 
 * CODE 0
-vref_z vref_z_src 0 {vref}
-rref_z vref_z_src vref_z 20
-cref_z vref_z 0 100p
-vcm_z vcm_z_src 0 {vcm}
-rcm_z vcm_z_src vcm_z 1k
-xz vdd 0 vref_z vcm_z out_z sum_z 0 0 0 vdd 0 loop_core
+xz vdd 0 out_z sum_z 0 0 0 vdd 0 loop_core
 
 * FULL SCALE
-vref_f vref_f_src 0 {vref}
-rref_f vref_f_src vref_f 20
-cref_f vref_f 0 100p
-vcm_f vcm_f_src 0 {vcm}
-rcm_f vcm_f_src vcm_f 1k
-xf vdd 0 vref_f vcm_f out_f sum_f vdd vdd 0 vdd 0 loop_core
+xf vdd 0 out_f sum_f vdd vdd 0 vdd 0 loop_core
 
 * SAMPLING AT THE REFERENCE CODE
 * All LSB legs and the extra unit, half step off, sampler and az closed.
-vref_s vref_s_src 0 {vref}
-rref_s vref_s_src vref_s 20
-cref_s vref_s 0 100p
-vcm_s vcm_s_src 0 {vcm}
-rcm_s vcm_s_src vcm_s 1k
-xs vdd 0 vref_s vcm_s out_s sum_s 0 vdd vdd 0 vdd loop_core
+xs vdd 0 out_s sum_s 0 vdd vdd 0 vdd loop_core
 
 .control
 save v(out_z) v(out_f) v(out_s) v(sum_z) v(sum_f) v(sum_s) v(xz.inn) v(xf.inn) v(xs.inn) v(vdd) v(xz.xcore.xpath.xamp.tail)

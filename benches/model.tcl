@@ -19,20 +19,58 @@ set load_farads 5.3e-12
 set miller_farads 2e-12
 
 # OP-AMP FROM THE LOOP BENCH'S CIRCUIT
-# The loop deck prints its figures in the order code 0, full scale and, for
-# the phase margin only, sampling.
+# The code-0 and full-scale copies of the loop bench, at 20 points a decade.
+# The phase margin is taken at code 0 from both injections, because the input
+# pair's gate capacitance on SUM moves it by 5 deg at tt.
 proc amplifier {} {
-    global root dir header netlist
-    set text [read_file [file join $root benches loop.sp]]
-    set body [join [lrange [split $text \n] 1 end] \n]
-    write_file [file join $dir loop.sp] "* loop circuit for the model\n.include $header\n.include $netlist\n$body"
-    set log [ngspice [file join $dir loop.sp] [file join $dir loop.log]]
+    global root dir header netlist core
+    set deck [join [list \
+        "* output amplifier for the model" \
+        ".include $header" \
+        ".include $netlist" \
+        ".include $core" \
+        ".include [file join $root benches loop_core.spice]" \
+        "vsupply supply 0 {vdd}" \
+        "rsupply supply vdd 2" \
+        "xz vdd 0 out_z sum_z 0 0 0 vdd 0 loop_core" \
+        "xf vdd 0 out_f sum_f vdd vdd 0 vdd 0 loop_core" \
+        ".control" \
+        "save v(out_z) v(out_f) v(sum_z) v(xz.inn) v(xf.inn) i(v.xz.vprobe)" \
+        "op" \
+        "alter @v.xz.vprobe\[acmag\]=1" \
+        "alter @v.xf.vprobe\[acmag\]=1" \
+        "ac dec 20 1 1e9" \
+        "foreach state z f" \
+        "  let open_loop_db = db(-v(out_\{\$state\})/v(x\{\$state\}.inn))" \
+        "  let gain = open_loop_db\[20\]" \
+        "  let gbw = 0.1*10^(open_loop_db\[100\]/20)" \
+        "  echo \"gain_db = \$&gain\"" \
+        "  echo \"gbw_mhz = \$&gbw\"" \
+        "end" \
+        "alter @v.xz.vprobe\[acmag\]=0" \
+        "alter @v.xf.vprobe\[acmag\]=0" \
+        "alter @i.xz.iprobe\[acmag\]=1" \
+        "ac dec 20 1 1e9" \
+        "let voltage_ratio = -ac1.v(sum_z)/ac1.v(xz.inn)" \
+        "let current_ratio = i(v.xz.vprobe)/(1 - i(v.xz.vprobe))" \
+        "let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)" \
+        "let loop_db = db(loop_gain)" \
+        "let loop_phase = 180/pi*cph(loop_gain)" \
+        "meas ac crossover when loop_db=0 fall=1" \
+        "meas ac crossing_phase find loop_phase at=\$&crossover" \
+        "let margin = 180 + crossing_phase" \
+        "echo \"pm_deg = \$&margin\"" \
+        "quit" \
+        ".endc" \
+        ".end"] \n]
+    write_file [file join $dir amplifier.sp] $deck
+    set log [ngspice [file join $dir amplifier.sp] [file join $dir amplifier.log]]
 
     set gain [measured_all $log gain_db]
     set gbw [measured_all $log gbw_mhz]
     set margin [measured_all $log pm_deg]
-    if {[llength $gain] != 2 || [llength $gbw] != 2 || [llength $margin] != 3} {
-        fail "the loop deck printed [llength $gain] gains, [llength $gbw] GBWs and [llength $margin] phase margins, expected 2, 2 and 3"
+    if {[llength $gain] != 2 || [llength $gbw] != 2 || [llength $margin] != 1} {
+        fail "the amplifier deck printed [llength $gain] gains, [llength $gbw] GBWs and [llength $margin] phase margins, expected 2, 2 and 1"
     }
     return [dict create gain_zero [lindex $gain 0] gain_full [lindex $gain 1] \
         gbw_zero [lindex $gbw 0] gbw_full [lindex $gbw 1] margin_zero [lindex $margin 0]]
@@ -295,12 +333,14 @@ if {$mode eq "agreement"} {
 }
 
 # CALIBRATION AND SINE, MODEL WITH THE LOGIC
-# Clock edges are at 50 ns + k x 100 ns and reset is released at 2.02 us, so
+# Clock edges are at 51 ns + k x 100 ns and reset is released at 2.02 us, so
 # calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us
 # (500 kS/s): 1024 samples holding 21 cycles of a full-scale sine, which puts
 # it at 10.25 kHz, coherent with the record. VOUT is read 1.9 us after each
-# load. The comparator is ideal but for the preamp's pole, so this shows the
-# search, the trim range and the output amplifier's settling, not noise.
+# load. The comparator is ideal but for the preamp's gain and pole, so this
+# shows the search, the trim range and the output amplifier's settling, not
+# noise. With an analog clock into a bridge, the cuts at its 41,000 edges took
+# 100 s of a 108 s run at tt, so the clock is an XSPICE oscillator.
 set period 100e-9
 set release 2.02e-6
 set first_load 28.05e-6
@@ -360,12 +400,11 @@ proc calibration_run {parameters codes} {
     set lines [list \
         "vsup vdd 0 {vdd}" \
         "vpre ib_pre 0 0.6" \
-        "vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)" \
-        "rclk clk_src clk 50" \
         "vrst rst_src 0 pwl(0 0 $release 0 [expr {$release + 1e-9}] {vdd})" \
         "rrst rst_src rst_n 50" \
         "* logic through d_cosim" \
-        "aclock \[clk rst_n\] \[d_clk d_rst_n\] to_digital" \
+        [logic_clock $period] \
+        "areset \[rst_n\] \[d_rst_n\] to_digital" \
         ".model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})" \
         "aloads \[[join [concat d_load [bus d_code 9]]]\] load_source" \
         ".model load_source d_source(input_file=\"[file join $dir loads.txt]\")" \

@@ -17,6 +17,114 @@ if {![string match "| Row |*" $rows]} {
     exit 1
 }
 
+# SPEC ROWS
+# name, bench and about text of every [[spec]] in the configuration and the lock
+proc spec_rows {paths} {
+    set rows {}
+    foreach path $paths {
+        set channel [open $path]
+        set name ""
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] eq "\[\[spec\]\]"} {
+                set name ""
+            } elseif {[regexp {^name = "(.*)"$} $line -> value]} {
+                set name $value
+            } elseif {$name ne "" && [regexp {^figure = "([^.]+)\.} $line -> bench]} {
+                dict set rows $name bench $bench
+            } elseif {$name ne "" && [regexp {^about = "(.*)"$} $line -> about]} {
+                dict set rows $name about $about
+            }
+        }
+        close $channel
+    }
+    return $rows
+}
+
+# What each bench simulates, for the Status column
+proc netlist_of {bench} {
+    switch -- $bench {
+        dac - power - loop - opamp - buffer - trimstep - calnoise {
+            return "MSB array extracted, other blocks from schematics"
+        }
+        bias - comparator {
+            return "schematics"
+        }
+        model - model_cal {
+            return "Verilog-A model, weights and amplifier from the transistors with the MSB array extracted"
+        }
+        logic {
+            return "RTL in Icarus"
+        }
+        flow {
+            return "routed netlist"
+        }
+    }
+    puts stderr "results: no netlist is known for bench $bench"
+    exit 1
+}
+
+set specs [spec_rows [list [file join $root signoff dacsteercal.limits.toml] [file join $root signoff dacsteercal.toml]]]
+
+# Every value of each row, for the rows with no limit
+set values_path [file join [file dirname $table] values.csv]
+if {[catch {open $values_path} channel]} {
+    puts stderr "results: no values at $values_path"
+    exit 1
+}
+set values {}
+foreach line [lrange [split [string trim [read $channel]] \n] 1 end] {
+    lassign [split $line ,] row where value
+    dict lappend values $row [list $where $value]
+}
+close $channel
+
+# TABLE
+# The Worst column of a row with no limit holds its greatest magnitude, and
+# the Status column names what was simulated.
+set lines {}
+foreach line [split $rows \n] {
+    set cells [lrange [split [string map {"\\|" "\x01"} $line] |] 1 end-1]
+    if {[llength $cells] != 8 || [string trim [lindex $cells 0]] in {Row ---}} {
+        lappend lines $line
+        continue
+    }
+    set about [string map {"\x01" "|"} [string trim [lindex $cells 0]]]
+    set name ""
+    dict for {key row} $specs {
+        if {[dict exists $row about] && [dict get $row about] eq $about} {
+            set name $key
+        }
+    }
+    if {$name eq "" || ![dict exists $specs $name bench]} {
+        puts stderr "results: no spec row has the text '$about'"
+        exit 1
+    }
+    if {[string trim [lindex $cells 1]] eq "no limit"} {
+        if {![dict exists $values $name]} {
+            puts stderr "results: values.csv has no values of $name"
+            exit 1
+        }
+        set worst ""
+        foreach pair [dict get $values $name] {
+            lassign $pair where value
+            if {$worst eq "" || abs($value) > abs($worst)} {
+                set worst $value
+                set worst_where $where
+            }
+        }
+        lset cells 2 " $worst "
+        lset cells 4 " $worst_where "
+    }
+    set status [string trim [lindex $cells 7]]
+    set netlist [netlist_of [dict get $specs $name bench]]
+    if {[regexp {^(\S+)(?: on the schematic)?(.*)$} $status -> verdict rest]} {
+        set status "$verdict, $netlist$rest"
+    }
+    lset cells 7 " $status "
+    lappend lines "|[string map {"\x01" "\\|"} [join $cells |]]|"
+}
+set rows [join $lines \n]
+
 set channel [open $readme]
 set text [read $channel]
 close $channel

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l20 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
-T {weak pull-up, well under 1 uA} 1140 45 0 0 0.2 0.2 {}
+T {weak pull-up, 1.1 uA at tt and 2.1 uA at ff_cold, sunk by Msu_dn once nb is up} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=Msu_dn L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 1 {name=l24 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l25 sig_type=std_logic lab=nb}

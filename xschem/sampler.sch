@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 540 230 0 1 {name=l7 lab=in}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l8 lab=sample_b}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l9 lab=hold}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l10 lab=vdd}
-T {switch pfet: same W so its charge offsets the nfet} 560 240 0 0 0.2 0.2 {}
+T {switch pfet: nearly off at the sampled level, 0.35 uS at 0.63 V against 1.2 mS for MN at tt} 560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MND L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l13 lab=hold}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l14 lab=sample_b}
