@@ -3,6 +3,8 @@ comparator: sampler, preamp and latch resolving 0.05 LSB steps around the held s
 .option sparse gmin=1e-15
 * gmin is lowered because its default leaks the 10 pF hold node by several pA.
 
+.include benches/bias_loaded.spice
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -44,7 +46,13 @@ vsample sample_src 0 pwl(0 {vdd} 2002n {vdd} 2003n 0)
 rsample sample_src sample 50
 vaz az_src 0 pwl(0 {vdd} 2102n {vdd} 2103n 0)
 raz az_src az 50
-iib ib 0 5u
+
+* BIAS
+* Each preamp takes ib_pre from its own loaded bias cell, whose supply is
+* kept apart so that idd_ua stays the comparator's.
+vddb vddb 0 {vdd}
+xbias vddb vss ib_cell bias_loaded
+vib ib ib_cell 0
 cib ib 0 20f
 
 * COMPARATOR
@@ -65,7 +73,7 @@ rina ina_src ina 1k noisy=0
 vinb inb_src 0 dc 0.631
 rinb inb_src inb 1k noisy=0
 cina ina 0 5p
-iiba iba 0 5u
+xbiasa vdda vss iba bias_loaded
 xpa vdda vss ina inb outpa outna vss iba preamp
 xla vdda vss outpa outna vdd cmpa latch
 vlcm lcm 0 dc 0.75
@@ -74,8 +82,11 @@ rlcn outna lcm 1e9 noisy=0
 
 .control
 set num_threads=1
-save v(hold) v(cmp) v(vdd) i(vdd) i(vddp) v(xp.vb) v(outpa) v(outna) v(ina) v(inb)
-tran 0.2n 27.2u
+save v(hold) v(cmp) v(vdd) i(vdd) i(vddp) i(vib) v(xp.vb) v(outpa) v(outna) v(ina) v(inb)
+* The step is capped at 0.5 ns rather than 0.2 ns to save time. At ss_hot
+* both gave the same decisions, and a 1 ns cap flipped the -0.05 LSB step
+* that follows +1.6 LSB.
+tran 0.2n 27.2u 0 0.5n
 
 * LATCH DECISIONS
 meas tran vddv find v(vdd) at=1u
@@ -112,10 +123,13 @@ echo "droop_uv = $&droop_uv"
 meas tran i_rest avg i(vdd) from=2202n to=7002n
 meas tran i_pre avg i(vddp) from=2202n to=7002n
 meas tran vb_level avg v(xp.vb) from=2202n to=7002n
+meas tran ib_level avg i(vib) from=2202n to=7002n
 let idd_ua = abs(i_rest + i_pre)*1e6
 let preamp_idd_ua = abs(i_pre)*1e6
 echo "idd_ua = $&idd_ua"
 echo "preamp_idd_ua = $&preamp_idd_ua"
+let preamp_ib_ua = ib_level*1e6
+echo "preamp_ib_ua = $&preamp_ib_ua"
 
 * PREAMP GAIN AND BANDWIDTH
 delete all

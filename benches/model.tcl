@@ -34,9 +34,9 @@ proc amplifier {} {
         "rsupply supply vdd 2" \
         "xz vdd 0 out_z sum_z 0 0 0 vdd 0 loop_core" \
         "xf vdd 0 out_f sum_f vdd vdd 0 vdd 0 loop_core" \
+        [preamp_copy] \
         ".control" \
-        "save v(out_z) v(out_f) v(sum_z) v(xz.inn) v(xf.inn) i(v.xz.vprobe)" \
-        "op" \
+        "save v(out_z) v(out_f) v(sum_z) v(xz.inn) v(xf.inn) i(v.xz.vprobe) v(outpa) v(outna)" \
         "alter @v.xz.vprobe\[acmag\]=1" \
         "alter @v.xf.vprobe\[acmag\]=1" \
         "ac dec 20 1 1e9" \
@@ -47,6 +47,13 @@ proc amplifier {} {
         "  echo \"gain_db = \$&gain\"" \
         "  echo \"gbw_mhz = \$&gbw\"" \
         "end" \
+        "let preamp_db = db(v(outpa) - v(outna))" \
+        "meas ac preamp_gain_db find preamp_db at=10k" \
+        "let corner_db = preamp_gain_db - 3" \
+        "meas ac preamp_corner when preamp_db=\$&corner_db fall=1" \
+        "let preamp_bw_mhz = preamp_corner/1e6" \
+        "echo \"preamp_gain_db = \$&preamp_gain_db\"" \
+        "echo \"preamp_bw_mhz = \$&preamp_bw_mhz\"" \
         "alter @v.xz.vprobe\[acmag\]=0" \
         "alter @v.xf.vprobe\[acmag\]=0" \
         "alter @i.xz.iprobe\[acmag\]=1" \
@@ -73,7 +80,29 @@ proc amplifier {} {
         fail "the amplifier deck printed [llength $gain] gains, [llength $gbw] GBWs and [llength $margin] phase margins, expected 2, 2 and 1"
     }
     return [dict create gain_zero [lindex $gain 0] gain_full [lindex $gain 1] \
-        gbw_zero [lindex $gbw 0] gbw_full [lindex $gbw 1] margin_zero [lindex $margin 0]]
+        gbw_zero [lindex $gbw 0] gbw_full [lindex $gbw 1] margin_zero [lindex $margin 0] \
+        preamp_gain_db [measured $log preamp_gain_db] preamp_bw_mhz [measured $log preamp_bw_mhz]]
+}
+
+# PREAMP FROM THE COMPARATOR BENCH'S CIRCUIT
+# Its AC copy: az low, a latch in reset on the outputs, ib_pre from a loaded
+# bias cell, and the latch inputs held at the preamp's clamp level (vb) by 1G.
+proc preamp_copy {} {
+    global root
+    return [join [list \
+        ".include [file join $root benches bias_loaded.spice]" \
+        "vdda vdda 0 {vdd}" \
+        "vina ina_src 0 dc 0.631 ac 1" \
+        "rina ina_src ina 1k" \
+        "vinb inb_src 0 dc 0.631" \
+        "rinb inb_src inb 1k" \
+        "cina ina 0 5p" \
+        "xbiasa vdda 0 iba bias_loaded" \
+        "xpa vdda 0 ina inb outpa outna 0 iba preamp" \
+        "xla vdda 0 outpa outna vdda cmpa latch" \
+        "blcm lcm 0 v=v(xpa.vb)" \
+        "rlcp outpa lcm 1e9" \
+        "rlcn outna lcm 1e9"] \n]
 }
 
 # DC POINTS OF THE TRANSISTOR ARRAY
@@ -89,7 +118,8 @@ proc amplifier {} {
 #   114      as 0, SUM forced 0.5 V lower, which gives Rf at full-scale voltage
 # In these points the output amplifier follows VCM and SUM is forced to VCM
 # through a meter, so each leg's current is read at its operating point.
-# Then the loop is closed and the 1024 codes are swept at zero trim.
+# Then the loop is closed and the 1024 codes are swept at zero trim, and
+# again in the trimmed state below.
 set points 115
 set legs 114
 
@@ -116,23 +146,41 @@ proc gate_lines {} {
         lappend lines {*}[gate_pair lsb $bit [phase_line [at_point [expr {107 + $bit}]] [lsb_line code $bit]]]
     }
     lappend lines {*}[gate_pair extra "" [phase_line [at_point 113] 0]]
+    set trimmed [lreverse [trimmed_state]]
     for {set cell 0} {$cell < 15} {incr cell} {
         for {set bit 0} {$bit < 5} {incr bit} {
-            set point [at_point [expr {17 + 5 * $cell + $bit}]]
+            set index [expr {5 * $cell + $bit}]
+            set point [at_point [expr {17 + $index}]]
+            set code_level "[lindex $trimmed $index]*v(trimmed)"
             if {$bit == 4} {
-                lappend lines {*}[gate_pair trim [expr {5 * $cell + $bit}] [phase_line "1-$point" 1]]
+                lappend lines {*}[gate_pair trim $index [phase_line "1-$point" "1-v(trimmed)+$code_level"]]
             } else {
-                lappend lines {*}[gate_pair trim [expr {5 * $cell + $bit}] [phase_line $point 0]]
+                lappend lines {*}[gate_pair trim $index [phase_line $point $code_level]]
             }
         }
     }
-    lappend lines {*}[gate_pair half "" [phase_line [between 92 106] 0]]
+    lappend lines {*}[gate_pair half "" [phase_line [between 92 106] "v(trimmed)"]]
     return $lines
+}
+
+# TRIMMED STATE
+# Cell K at wire code 7K + 3 modulo 32, with the half step on, so that every
+# trim bit is set in some cells and clear in others and the codes span 2 to
+# 31. As 75 wire values with trim[74] first.
+proc trimmed_state {} {
+    set values {}
+    for {set cell 14} {$cell >= 0} {incr cell -1} {
+        set wire [expr {(7 * $cell + 3) % 32}]
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            lappend values [expr {($wire >> $bit) & 1}]
+        }
+    }
+    return $values
 }
 
 proc transistor_points {{sweep_codes 1}} {
     global dir header netlist core points
-    set lines [list "vsup vdd 0 {vdd}" "vpoint point 0 0" "vcode code 0 0" "vphase phase 0 0"]
+    set lines [list "vsup vdd 0 {vdd}" "vpoint point 0 0" "vcode code 0 0" "vphase phase 0 0" "vtrimmed trimmed 0 0"]
     lappend lines {*}[gate_lines]
 
     # A source stands in for the preamp's bias diode, as in the dac bench.
@@ -165,7 +213,10 @@ proc transistor_points {{sweep_codes 1}} {
             "alter rloop 1" \
             "alter vphase dc = 1" \
             "dc vcode 0 1023 1" \
-            "wrdata [file join $dir transistor.raw] v(vout)"] \n] : ""}] \
+            "wrdata [file join $dir transistor.raw] v(vout)" \
+            "alter vtrimmed dc = 1" \
+            "dc vcode 0 1023 1" \
+            "wrdata [file join $dir transistor_trimmed.raw] v(vout)"] \n] : ""}] \
         "quit" \
         ".endc" \
         ".end"] \n]
@@ -232,7 +283,8 @@ proc conductances {} {
 # MODEL AMPLIFIER
 # Gain falls from code 0 to full scale as Rf and the array load the output,
 # which sets ro. GBW sets gm1 over the model's own Miller capacitor, and the
-# code-0 phase margin places the second pole, gm2 over the load.
+# code-0 phase margin places the second pole, gm2 over the load. The preamp
+# takes its gain and -3 dB frequency as measured.
 proc amplifier_parameters {loop weights} {
     global load_farads miller_farads
     set conductance 0.0
@@ -255,7 +307,10 @@ proc amplifier_parameters {loop weights} {
     set gm1 [expr {$two_pi * $gbw * $miller_farads}]
     set gm2 [expr {$two_pi * $second_pole * $load_farads}]
     set r1 [expr {$gain_zero / ($gm1 * $gm2 * $ro)}]
-    return [dict create amp_gm1 $gm1 amp_r1 $r1 amp_gm2 $gm2 amp_ro $ro amp_cc $miller_farads]
+    set preamp_gain [expr {10 ** ([dict get $loop preamp_gain_db] / 20.0)}]
+    set preamp_bw [expr {[dict get $loop preamp_bw_mhz] * 1e6}]
+    return [dict create amp_gm1 $gm1 amp_r1 $r1 amp_gm2 $gm2 amp_ro $ro amp_cc $miller_farads \
+        preamp_gain $preamp_gain preamp_bw $preamp_bw]
 }
 
 proc parameter_lines {values} {
@@ -306,6 +361,8 @@ proc report_parameters {loop weights rf_half_volt} {
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_zero]]
     puts [format "amp_gain_db = %.3f" [dict get $loop gain_full]]
     puts [format "amp_gbw_mhz = %.3f" [dict get $loop gbw_zero]]
+    puts [format "preamp_gain_db = %.3f" [dict get $loop preamp_gain_db]]
+    puts [format "preamp_bw_mhz = %.3f" [dict get $loop preamp_bw_mhz]]
     puts [format "rf_kohm = %.5f" [expr {[dict get $weights rf] / 1e3}]]
     puts [format "rf_half_volt_kohm = %.5f" [expr {$rf_half_volt / 1e3}]]
     set lsb [expr {[dict get $weights g_lsb_0] * [dict get $weights rf] * 0.5e3}]
@@ -319,15 +376,22 @@ if {$mode eq "agreement"} {
     lassign [conductances] weights rf_half_volt
     set parameters [dict merge $weights [amplifier_parameters $loop $weights]]
     write_file [file join $dir parameters.spice] "[parameter_lines $parameters]\n"
-    set modelled [linearity::measure [model_sweep $parameters [zero_trims] 0 model]]
-    set transistor [linearity::measure [linearity::read [code_file [file join $dir transistor.raw] [file join $dir transistor.txt]]]]
-    lassign [linearity::difference [dict get $modelled inl] [dict get $transistor inl]] error code
-
     report_parameters $loop $weights $rf_half_volt
-    puts [format "transistor_inl_lsb = %.4f" [expr {abs([dict get $transistor inl_worst])}]]
-    puts [format "model_inl_lsb = %.4f" [expr {abs([dict get $modelled inl_worst])}]]
-    puts [format "inl_error_code = %d" $code]
-    puts [format "inl_error_lsb = %.4f" [expr {abs($error)}]]
+
+    # Zero trim, where the cell weights come from the same deck, and the
+    # trimmed state, which adds every trim leg's weight and the half step
+    set worst 0.0
+    foreach state {zero trimmed} trims [list [zero_trims] [trimmed_state]] half {0 1} raw {transistor transistor_trimmed} {
+        set modelled [linearity::measure [model_sweep $parameters $trims $half model_$state]]
+        set transistor [linearity::measure [linearity::read [code_file [file join $dir $raw.raw] [file join $dir $raw.txt]]]]
+        lassign [linearity::difference [dict get $modelled inl] [dict get $transistor inl]] error code
+        puts [format "transistor_inl_%s_lsb = %.4f" $state [expr {abs([dict get $transistor inl_worst])}]]
+        puts [format "model_inl_%s_lsb = %.4f" $state [expr {abs([dict get $modelled inl_worst])}]]
+        puts [format "inl_error_%s_code = %d" $state $code]
+        puts [format "inl_error_%s_lsb = %.4f" $state [expr {abs($error)}]]
+        set worst [expr {max($worst, abs($error))}]
+    }
+    puts [format "inl_error_lsb = %.4f" $worst]
     puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
     exit 0
 }
@@ -417,7 +481,7 @@ proc calibration_run {parameters codes} {
         ".model switch track_switch threshold={vdd/2}" \
         "chold hold 0 10p" \
         "npre vout hold pre preamp" \
-        ".model preamp preamp_pole" \
+        ".model preamp preamp_pole gain={preamp_gain} bandwidth={preamp_bw}" \
         "adecide \[pre\] \[d_pre\] decision" \
         ".model decision adc_bridge(in_low=-1e-4 in_high=1e-4)" \
         "ainvert d_strobe d_latch_clock invert" \
