@@ -41,7 +41,7 @@ The stage 2 tail is close to the edge of saturation at ff, 85 C and 1.62 V (0.36
 
 ## Results
 
-Schematic netlists through the sign-off tool. The comparator bench feeds the preamp from an ideal 5 uA source. The calnoise and trimstep benches use the bias cell, and calnoise runs at 85 C.
+Schematic netlists through the sign-off tool. In the table below the comparator bench still fed the preamp from an ideal 5 uA source. The calnoise and trimstep benches use the bias cell, and calnoise runs at 85 C.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff, 85 C, 1.98 V | ff, 85 C, 1.62 V |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -95,3 +95,21 @@ The latch offset was measured on a latch-only testbench with a slow differential
 - The trimstep residual at ss_hot rose from 0.052 to 0.061 LSB, against 0.07 LSB.
 - Each input device has about 1.5 pF of gate capacitance (cgg from `.op` at tt) on VOUT and on the hold node. The op-amp stability check must include it.
 - The latch offset was not rerun with the new preamp gain.
+
+## Bias from the bias cell
+
+Each preamp of the comparator bench now takes ib_pre from its own bias cell, whose ib_amp and ib_buf feed two op-amp cells holding 0.6 V at a noise gain of two, as in the DAC (benches/bias_loaded.spice). The bias cell of the transient copy has a supply of its own, so idd_ua is still the comparator's. The bench prints the preamp's ib as preamp_ib_ua. `signoff sim signoff/dacsteercal.toml comparator --corner tt,ss_hot,ss_cold,ff_cold -j 4` gave:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | tt, 85 C | ff_cold, 85 C |
+| --- | --- | --- | --- | --- | --- | --- |
+| preamp_ib_ua | 4.93 | 4.56 | 3.17 | 5.19 | 5.69 | 7.50 |
+| decision_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| preamp_gain_db | 47.9 | 47.4 | 45.5 | 49.0 | 48.5 | 48.4 |
+| preamp_bw_mhz | 3.36 | 3.16 | 3.78 | 3.57 | 3.11 | 3.37 |
+| preamp_noise_nv | 6.60 | 7.98 | 6.60 | 5.10 | 7.15 | 6.37 |
+| pedestal_uv | 3.5 | 3.6 | 2.3 | 3.4 | 4.5 | 5.7 |
+
+The -40 C runs of ss_hot and ff_cold repeat the ss_cold and ff_cold columns, and tt at -40 C gave 3.98 uA and 47.3 dB. The preamp gain row holds at every corner and temperature, at 45.5 dB at the least.
+
+The two op-amps of each bias cell made a run slower, and the bench's step is now capped at 0.5 ns in place of the 0.2 ns that the tran line's print step had set. At ss_hot the 0.2 ns and 0.5 ns runs made the same 16 decisions. A 1 ns cap flipped one: the -0.05 LSB step that follows +1.6 LSB, the hardest recovery of the pattern, read high (scratch runs of the bench's run.sp).
+

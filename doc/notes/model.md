@@ -16,10 +16,11 @@ Steering is a tanh of the gate voltage, so the model has no events. OpenVAF comp
 
 The model bench (benches/model.tcl) takes every parameter from the transistors at the bench's corner and mismatch sample, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
-- The op-amp's gain at code 0 and full scale, its GBW and phase margin come from the loop bench's circuit (benches/loop.sp), run inside the model bench.
+- The op-amp's gain at code 0 and full scale, its GBW and its code-0 phase margin come from the code-0 and full-scale copies of the loop bench's circuit (benches/loop_core.spice), run inside the model bench at 20 points a decade. The phase margin takes both Middlebrook injections, as the loop bench does, because the voltage injection alone read 74.2 deg against 68.9 deg at tt sample 1: the input pair's gate capacitance loads SUM near the crossover.
+- The preamp's gain at 10 kHz and its -3 dB frequency come from the comparator bench's AC copy (az low, a latch in reset on the outputs, ib_pre from its own bias cell loaded by two op-amp cells, benches/bias_loaded.spice), in the same ngspice run. The latch inputs sit at the preamp's clamp level vb through 1 GOhm, taken by a B-source from the preamp's own node.
 - One dac_path deck sweeps 115 DC points of gate-line states with SUM held at VCM by a meter: every leg to DUM, SUM moved by 10 mV for Rf, each MSB cell at trim 10000, each trim bit and half step of each cell, each LSB leg and the extra unit, and last SUM moved 0.5 V down for Rf at full-scale voltage. Each leg's conductance is its meter current over its voltage, less the leakage common to all points. The model takes Rf from the 10 mV point, and the bench prints both (rf_kohm and rf_half_volt_kohm), which agree because the kit's simulated res_high_po has no voltage coefficient (see the notes on the feedback resistor).
 - The model amplifier's ro follows from the fall of gain between code 0 and full scale, gm1 from GBW over a 2 pF Miller capacitor, and gm2 from the code-0 phase margin with the output load.
-- The same deck then closes the loop and sweeps all 1024 codes at zero trim. The model sweeps the same codes, and model.inl_error_lsb is the largest code-by-code difference of the two INLs (linearity::difference).
+- The same deck then closes the loop and sweeps all 1024 codes twice: at zero trim, and in a trimmed state where cell K holds wire code 7K + 3 modulo 32 with the half step on. Every trim bit is set in some cells and clear in others, so the second sweep compares the trim legs' weights, which the zero-trim sweep cannot, since there the cell weights come from the same deck. The model sweeps the same codes in both states. model.inl_error_lsb is the larger of the two largest code-by-code differences of the INLs (linearity::difference), and both are printed (inl_error_zero_lsb, inl_error_trimmed_lsb).
 
 At tt (`signoff sim signoff/dacsteercal.toml model --corner tt`, MSB array extracted, other blocks schematic):
 
@@ -45,7 +46,25 @@ On the op-amp of 60 uA sinks (see the amplifier notes) the same patch leaves mod
 
 The model_cal bench (`tclsh benches/model.tcl cal`) measures the weights and amplifier at its seed as above, without the code sweep, and runs the model with dac_ctrl through d_cosim, the sampler and preamp modules, and an XSPICE latch (adc_bridge, inverter and D flip-flop) clocked by strobe. Reset is released at 2.02 us and the calibration ends near 26.45 us. From 28.05 us a code is loaded every 2 us (500 kS/s), 1024 samples of a full-scale sine of 21 cycles, which puts it at 10.254 kHz and keeps the record coherent. VOUT is read 1.9 us after each load, and tools/spectrum.tcl gives the SFDR against the largest other bin. INL and DNL come from a model DC sweep with the trims that the calibration found and the half step on.
 
-The comparator is ideal but for the preamp's pole and carries no offset or noise, so this bench shows the search, the trim range and the amplifier's settling over many seeds. Offset, noise and the latch kick are held by the transistor benches.
+The comparator is ideal but for the preamp's gain and pole, which come from the transistors as above, and carries no offset or noise, so this bench shows the search, the trim range and the amplifier's settling over many seeds. Offset, noise and the latch kick are held by the transistor benches.
+
+The logic's clock is an XSPICE oscillator (d_osc) with edges at 51 ns + k x 100 ns. It was an analog pulse with 1 ns edges into an adc_bridge, and ngspice cut the time step at each of the 41,000 edges of the 2.08 ms run: the calibration and sine took 100 s of CPU time at tt sample 1, and 8 s with the oscillator, with the same trims and sine samples within 1 nV (scratch runs of the bench's calibration.sp). The run before the transient had been the whole loop deck (three copies, two injections at 40 points a decade, 77 s); it is now the two copies and the preamp copy above (about 35 s). A model_cal sample took 0.8 to 0.9 minutes in `signoff sim signoff/dacsteercal.toml model_cal --corner tt --samples 2 -j 2` beside other jobs, against 3.0 minutes before, with the same trims, INL and SFDR to the last digit but one.
+
+### Constants that the model benches type in
+
+| Constant | Value | Reason |
+|---|---|---|
+| load_farads | 5.3 pF | second-pole load: the bench's 5 pF, the VOUT wire estimate and about 0.2 pF of sampler and preamp input |
+| miller_farads | 2 pF | the model's own Miller capacitor. gm1 and r1 are fitted around it, so the gain and GBW do not depend on it |
+| phase margin clamp | 30 to 85 deg | keeps the second pole finite when a fit reads a margin near 90 deg |
+| hold capacitor | 10 pF | the sampler's 4 x 2.5 pF MIM |
+| track_switch g_on | 1 mS | the sampler nfet's 1.2 mS at 0.63 V (tt), which sets a tracking pole far above the clock |
+| preamp swing, r | 1 V, 1 kOhm | the tanh limit of the preamp's output and the resistor that carries its pole. Only decisions near zero input matter, where neither is seen |
+| decision thresholds | +-0.1 mV | adc_bridge levels at the preamp model's output, about 0.5 uV at its input at 46 dB |
+| steering width | 20 mV | tanh width of a gate line, so the model has no events |
+| clock, reset, loads | 100 ns, 2.02 us, 2 us from 28.05 us | the timeline above |
+| bridges | 0.4 and 0.6 x vdd in, 1 ns edges out | logic levels of the d_cosim interface |
+| wire loads | 100 fF on VOUT, 200 fF on VCM | the estimates of dac_path |
 
 `signoff sim signoff/dacsteercal.toml model_cal --corner tt` ran the 20 seeds of the inl_seeds and sfdr rows in 9.9 minutes on 8 cores (2.8 to 4.8 minutes a run). Every seed calibrated in 244 cycles with trims from -1 to +0.75 LSB, well inside the range.
 
