@@ -4,16 +4,19 @@ dummy-node buffer loop gain
 * state, with a Middlebrook probe (vprobe and iprobe, both zero at DC) between
 * DUM and the buffer's inverting input. Every MSB line takes the level msb,
 * every LSB line the level lsb, each trim is 10000 with the half step on, and
-* the comparator is parked.
+* the comparator is parked. Logic-high inputs take the node hi, since an
+* X-line token at position 100 or later that matches a parameter name becomes
+* a floating local node.
 .include spice/dac_core.spice
 
 .subckt buffer_core vdd vss vref vcm dum msb lsb
-xcore vdd vss vref vcm out vdd
+vtie hi vdd 0
+xcore vdd vss vref vcm out hi
 + msb msb msb msb msb msb msb msb msb msb msb msb msb msb msb
 + lsb lsb lsb lsb lsb lsb
 + vss
-+ vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss vdd vss vss vss vss
-+ vdd vss vss cmp sum sum dum inn dac_core
++ hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss hi vss vss vss vss
++ hi vss vss cmp sum sum dum inn dac_core
 cload out vss 5p
 vprobe inn dum 0 ac 0
 iprobe 0 inn 0 ac 0

@@ -34,7 +34,18 @@ Figures from the clean-clone CI run at commit 2a6bbf1 (`signoff run signoff/dacs
 
 The phase margin at code 0 at ff_cold, 57.6 degrees, is under the plan's aim of 60 degrees and above the 55 degree row. The 1 um input pair and the larger fold and output currents moved the non-dominant poles, and the nulling resistor was left at 4.4 kOhm.
 
-In this run both the buffer bench's and the op-amp bench's operating points converged only through ngspice's transient fallback (signoff notes it for each), while the loop bench converged directly. The op-amp bench's case stands in signoff/pending.
+In this run the buffer bench's operating points converged only through ngspice's transient fallback, and so did one of the op-amp bench's (signoff notes it for each), while the loop bench converged directly. The op-amp bench's case stands in signoff/pending.
+
+The buffer bench had met the X-line trap of the tool notes. Its half-step line was the net vdd at node 104 of xcore, which ngspice turned into the local nodes xz.{vdd} and xf.{vdd}, so the half-step gates floated. The bench now ties a net hi to vdd through a 0 V source and uses it for every logic-high line. Its operating points then converge by gmin stepping at every corner, and the phase margins moved by less than 0.3 degrees (`signoff sim signoff/dacsteercal.toml buffer --corner C -j 2`, nominal devices):
+
+| Corner | pm_deg, code 0 and full scale | Before, clean-clone CI run at 2a6bbf1 |
+|---|---|---|
+| tt | 112.53, 100.08 | 112.5, 100.1 |
+| ss_cold | 110.86, 99.75 | 110.9, 99.8 |
+| ss_hot | 112.41, 99.89 | 112.4, 99.9 |
+| ff_cold | 112.90, 100.94 | 112.9, 100.7 |
+
+tests/xline.test now checks every deck of the project, and every deck a sign-off run writes, for a parameter name at node 100 or later of an X line.
 
 The hand-deck figures below (noise, swing, VCM step, bias sinks) were taken on the op-amp of 40 uA sinks and were not repeated on the present cell:
 
