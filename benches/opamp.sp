@@ -20,11 +20,13 @@ rcm vcm_src vcm 1k
 cload vout 0 5p
 
 * CODE
-* vcode sets the code of the DC points and stays at 0 in the transient,
-* where vstep adds a step of every line to full scale at 1 us and back to
-* code 0 at 4 us, with 1 ns edges. A step of the code itself would switch
-* each decoded line within picoseconds and stall the time step.
-vcode code 0 0
+* vselect picks the code of the DC points (0, 64, 512, 1023 and 63 at 0 to 4)
+* and stays at 0 in the transient, where vstep adds a step of every line to
+* full scale at 1 us and back to code 0 at 4 us, with 1 ns edges. A step of
+* the code itself would switch each decoded line within picoseconds and
+* stall the time step.
+vselect select 0 0
+bcode code 0 v=pwl(v(select), 0, 0, 1, 64, 2, 512, 3, 1023, 4, 63)
 vstep step 0 pwl(0 0 1u 0 1.001u 1 4u 1 4.001u 0)
 vstate state 0 0
 bmsb14 msb14_in 0 v={vdd*(u(floor(v(code)/64+1e-6)-14.5)+v(step))}
@@ -93,7 +95,7 @@ asolver [vdd] [vdd_logic] solver_bridge
 .options reltol=1e-4 xtrtol=7 bypass=0
 
 .control
-save v(vout) v(sum)
+save v(vout) v(sum) v(code)
 
 * SLEW
 * 20 to 80% of the step in both directions, first crossing after each edge
@@ -130,31 +132,26 @@ let slew_down = 0.6*swing/(crossings[3] - crossings[2])/1e6
 echo "slew_vus = $&slew_up"
 echo "slew_vus = $&slew_down"
 
-* DC GAIN
-* Change of VOUT over the change at the inverting input (SUM), from DC
-* points of the same copy, between codes 0 and 64 and between 512 and 1023.
-* 64 codes move SUM by about 30 uV at 60 dB, hence the tight tolerances.
+* DC GAIN AND HEADROOM
+* Operating points at codes 0, 64, 512 and 1023, then while sampling the
+* reference code. The gain is the change of VOUT over the change at the
+* inverting input (SUM) of the same copy, between codes 0 and 64 and between
+* 512 and 1023. 64 codes move SUM by about 30 uV at 60 dB, hence the tight
+* tolerances. Each point is an op of its own: a DC sweep solved its first
+* point from scratch and needed the transient fallback at ss_cold, where an
+* op converged by gmin stepping.
+* Headroom is Vds - Vdsat of every device in the signal path at code 0, at
+* full scale and while sampling.
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
-foreach range 0 512
-  if $range = 0
-    dc vcode 0 64 64
-  else
-    dc vcode 512 1023 511
-  end
-  let gain = (v(vout)[1] - v(vout)[0])/(v(sum)[0] - v(sum)[1])
-  let gain_db = db(gain)
-  echo "dc_gain_db = $&gain_db"
-end
-
-* HEADROOM
-* Vds - Vdsat of every device in the signal path at code 0, at full scale
-* and while sampling the reference code, each from an operating point.
-foreach state 0 1023 63
-  alter vcode dc = $state
-  if $state = 63
+foreach state 0 1 2 3 4
+  alter vselect dc = $state
+  if $state = 4
     alter vstate dc = 1
   end
   op
+  if $state = 1 or $state = 2
+    continue
+  end
   let least = 10
   foreach device tail in_n in_p cp_a cp_b load_a load_b out
     let margin = abs(@m.xdac.xpath.xamp.xm{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdac.xpath.xamp.xm{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -170,8 +167,16 @@ foreach state 0 1023 63
       set tightest = $device
     end
   end
-  echo "code $state: least Vds - Vdsat in M$tightest, vout $&v(vout)"
+  echo "code $&v(code): least Vds - Vdsat in M$tightest, vout $&v(vout)"
   echo "headroom_v = $&least"
 end
+
+* The five operating points are the plots op1 to op5.
+let low_gain = (op2.v(vout) - op1.v(vout))/(op1.v(sum) - op2.v(sum))
+let high_gain = (op4.v(vout) - op3.v(vout))/(op3.v(sum) - op4.v(sum))
+let dc_gain_db = db(low_gain)
+echo "dc_gain_db = $&dc_gain_db"
+let dc_gain_db = db(high_gain)
+echo "dc_gain_db = $&dc_gain_db"
 .endc
 .end
