@@ -1,6 +1,6 @@
 CONFIG := signoff/dacsteercal.toml
 
-.PHONY: all netlists cosim model layout sim test signoff unit results datasheet crossings montecarlo flow clean
+.PHONY: all netlists cosim model layout sim test signoff unit results datasheet ledger crossings montecarlo flow clean
 
 all: netlists cosim model layout
 
@@ -47,6 +47,10 @@ test: all
 
 results:
 	tclsh tools/results.tcl
+
+# Core-seconds of each bench run that the last sign-off left in build/signoff
+ledger:
+	tclsh tools/ledger.tcl
 
 # DATASHEET
 # Tables and plots of doc/datasheet.md from the last sign-off run, which RUN names

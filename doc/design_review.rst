@@ -146,7 +146,7 @@ Changes during the corner work
 Changes after sign-off
 ----------------------
 
-Runs of the dac bench with mismatch draws other than samples 1 and 2 showed the output op-amp failing settling and function at ss_cold and ss_hot and coming close to the INL limit at ff, 85 C and 1.62 V. The second-phase plan (op-amp, Rf, mismatch runs outside CI) was read by one further reviewer, whose findings are rows 25 to 27. The plan was changed for each row.
+Runs of the dac bench with mismatch draws other than samples 1 and 2 showed the output op-amp failing settling and function at ss_cold and ss_hot and coming close to the INL limit at ff, 85 C and 1.62 V. The second-phase plan (op-amp, Rf, mismatch runs outside CI) was read by one further reviewer, whose findings are rows 25 to 27. Rows 28 to 33 come from reading the benches, the model and the CI time of the signed-off design. The plan was changed for each row.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,34 @@ Runs of the dac bench with mismatch draws other than samples 1 and 2 showed the 
      - minor
      - the DUM buffer runs from an ib_buf sink of half the width (2.32 uA at tt); calibration noise is run at every corner at 85 C and at the crossings
      - power row; cal_noise row; `make crossings`
+   * - 28
+     - The dac bench's DC deck and the model bench's transistor sweep drove every gate-line pair from B-sources at 0 V or vdd in place of the drivers cell, and held ib_pre at an ideal 0.6 V in place of the preamp.
+     - minor
+     - both decks hold dac_core and drive the drivers' logic inputs from logic-level sources, with the comparator parked as the logic leaves it, so ib_pre carries the preamp; the cost was measured before it was committed (DC-deck notes)
+     - inl, dnl, gain_error and model_agreement rows; the dac bench's repeat check of the DC points against the transient
+   * - 29
+     - The comparator bench biased both preamps from ideal 5 uA sources, while the bias cell gives 3.2 to 7.5 uA over the corners at -40 C and 85 C.
+     - minor
+     - each preamp takes ib_pre from its own bias cell, whose ib_amp and ib_buf feed op-amp cells at 0.6 V; the bench prints preamp_ib_ua
+     - comparator_decisions and preamp_gain rows at every corner and temperature
+   * - 30
+     - The buffer bench's vdd was node 104 of its X line, so ngspice made it a floating local node {vdd} and the half-step gates floated. Its operating point converged only through the transient fallback. The op-amp bench's DC sweep solved code 512 from scratch and fell back too, at ss_cold sample 1.
+     - minor
+     - logic-high lines on a net tied to vdd in the buffer bench and the loop copies; the op-amp bench's DC points are operating points of their own
+     - tcltest xline (every project deck and every deck of the last sign-off run, with a case deck that holds the trap); signoff prints no transient-fallback note
+   * - 31
+     - model_agreement compared the model with the transistors at zero trim only, where the cell weights come from the same deck, so the trim-leg weights that model_cal depends on were never compared. The model's preamp ran on its defaults (80 dB, 3.5 MHz).
+     - minor
+     - a second 1024-code sweep in a trimmed state (cell K at wire code 7K + 3 modulo 32, half step on), model_agreement the worse of the two; the preamp's gain and -3 dB frequency from the comparator bench's AC copy at the same corner and sample; the model notes list every constant the benches still type in
+     - model_agreement row (inl_error_zero_lsb and inl_error_trimmed_lsb printed); inl_seeds and sfdr rows
+   * - 32
+     - The CI budget named savings that could not reach it: 264 core-minutes measured, 202 of them in benches and 27 in faults. model_cal took about 220 s a sample, and a 2-core machine would not finish inside 120 minutes.
+     - minor
+     - the logic's clock as an XSPICE oscillator in the transients with the logic (the analog clock's edges cost 100 of 108 s in model_cal's transient and a quarter of the dac bench's), the model's amplifier from two loop copies at 20 points a decade, the comparator's step capped at 0.5 ns; a ledger of core-seconds per bench
+     - CPU time printed by .ci/run; the ledger in the CI-time notes
+   * - 33
+     - Comments and the README said what was not so: the sampler's pfet "offsets the nfet's charge" (it conducts 0.35 uS against the nfet's 1.2 mS at 0.63 V, tt), the bias pull-up is "well under 1 uA" (1.13 uA at tt, 2.11 uA at ff_cold), the Status column said "on the schematic" for rows on the extracted array and for model rows, and the Worst column showed tt sample 1 for rows with no limit.
+     - minor
+     - comments carry the operating-point figures; tools/results.tcl writes a Status column that names the netlist of each row's bench and puts the greatest magnitude and its place in Worst for rows with no limit
+     - the README table written by `make results`
+

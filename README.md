@@ -76,6 +76,7 @@ signoff/msb_array.toml judges the drawn array alone: DRC in KLayout and Magic, L
 | `make sim` | runs the dac bench at the typical corner and prints its figures |
 | `make test` | what CI runs: `signoff run` on signoff/msb_array.toml and on signoff/dacsteercal.toml, then the tcltest suite |
 | `make results` | writes the table above from the last sign-off run |
+| `make ledger` | prints the core-seconds of every bench run, fault run included, that the last sign-off left in build/signoff; .ci/run prints it too |
 | `make datasheet RUN="..."` | writes the datasheet's row and power tables and its plots (doc/inl_dnl.png, doc/step.png, doc/calibration.png) from the last sign-off run, which RUN names in the text. It needs gnuplot and runs outside CI. |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, with a configuration of its own under build/crossings (doc/notes/crossings.md) |
 | `make montecarlo` | outside CI: the dac and opamp benches at fixed mismatch seeds beyond samples 1 and 2, queued on JOBS cores (default 8), with each draw's figures and the rows signoff reported unmet in build/montecarlo/summary.md. It exits non-zero when a job fails or is not run. `tclsh tools/montecarlo.tcl --only dac:ss_cold --seeds 3` reruns a part. |
