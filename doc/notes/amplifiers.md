@@ -34,7 +34,7 @@ Figures from the clean-clone CI run at commit 2a6bbf1 (`signoff run signoff/dacs
 
 The phase margin at code 0 at ff_cold, 57.6 degrees, is under the plan's aim of 60 degrees and above the 55 degree row. The 1 um input pair and the larger fold and output currents moved the non-dominant poles, and the nulling resistor was left at 4.4 kOhm.
 
-In this run the buffer bench's operating points converged only through ngspice's transient fallback, and so did one of the op-amp bench's (signoff notes it for each), while the loop bench converged directly. The op-amp bench's case stands in signoff/pending.
+In this run the buffer bench's operating points converged only through ngspice's transient fallback, and so did one of the op-amp bench's (signoff notes it for each), while the loop bench converged directly. Both benches now converge without it.
 
 The buffer bench had met the X-line trap of the tool notes. Its half-step line was the net vdd at node 104 of xcore, which ngspice turned into the local nodes xz.{vdd} and xf.{vdd}, so the half-step gates floated. The bench now ties a net hi to vdd through a 0 V source and uses it for every logic-high line. Its operating points then converge by gmin stepping at every corner, and the phase margins moved by less than 0.3 degrees (`signoff sim signoff/dacsteercal.toml buffer --corner C -j 2`, nominal devices):
 
@@ -46,6 +46,8 @@ The buffer bench had met the X-line trap of the tool notes. Its half-step line w
 | ff_cold | 112.90, 100.94 | 112.9, 100.7 |
 
 tests/xline.test now checks every deck of the project, and every deck a sign-off run writes, for a parameter name at node 100 or later of an X line.
+
+The op-amp bench's case was its DC sweep over codes 512 and 1023 at ss_cold sample 1: the first point of a DC sweep is solved from scratch, and at code 512 dynamic gmin, true gmin and source stepping all failed. A sweep from code 1 fell back at code 1 in sample 4, and one sweep through codes 0, 64, 512 and 1023 fell back at its first point in sample 1, although an operating point at the same state converged by true gmin stepping. With the drivers in the circuit a sweep gains little from the last solution, because a code change fails the sweep's own Newton step from it. The bench now takes the four DC points as operating points of their own, before the headroom points, and the gain from the op plots. No run.log shows the fallback at the four corners, samples 1 to 5 (`signoff sim signoff/dacsteercal.toml opamp --corner C -j 5`), and every figure is the same to the printed digit as in CI at 2a6bbf1 but the upper-range gain at ss_cold sample 1 (71.4356 dB then, 71.4358 dB now). A run takes about 57 s against 85 s.
 
 The hand-deck figures below (noise, swing, VCM step, bias sinks) were taken on the op-amp of 40 uA sinks and were not repeated on the present cell:
 
