@@ -66,13 +66,15 @@ The logic's clock is an XSPICE oscillator (d_osc) with edges at 51 ns + k x 100 
 | bridges | 0.4 and 0.6 x vdd in, 1 ns edges out | logic levels of the d_cosim interface |
 | wire loads | 100 fF on VOUT, 200 fF on VCM | the estimates of dac_path |
 
-`signoff sim signoff/dacsteercal.toml model_cal --corner tt` ran the 20 seeds of the inl_seeds and sfdr rows in 9.9 minutes on 8 cores (2.8 to 4.8 minutes a run). Every seed calibrated in 244 cycles with trims from -1 to +0.75 LSB, well inside the range.
+In the clean-clone CI run at 9d21dda the 20 seeds of the inl_seeds and sfdr rows took 1.0 to 2.3 minutes a run on cores shared with two other simulations. Every seed calibrated in 244 cycles with trims from -1.5 to +1 LSB, inside the range, and the preamp read 45.8 to 48.8 dB and 3.25 to 3.64 MHz.
 
 | Figure | Best | Worst | Worst seed |
 |---|---|---|---|
-| inl_lsb, after calibration | 0.125 | 0.4422 | 19 |
-| dnl_lsb, after calibration | 0.1182 | 0.1447 | |
-| inl_untrimmed_lsb | 0.5165 | 1.9063 | |
-| sfdr_dbc | 76.79 | 67.98 | 19 |
+| inl_lsb, after calibration | 0.1059 | 0.3969 | 14 |
+| dnl_lsb, after calibration | 0.0990 | 0.1450 | |
+| inl_untrimmed_lsb | 0.7360 | 1.9817 | |
+| sfdr_dbc | 76.94 | 69.91 | 14 |
 
-Both stretch rows were met at every seed. Seed 19 is the worst in both. Its INL peaks at code 571 and its largest spur is the second harmonic (bin 42), which points to trim residuals that add up to a bow rather than cancel. Its op-amp is like the others (90.2 and 78.2 dB, 9.5 MHz).
+Both stretch rows were met at every seed. Against the CI run at 2a6bbf1, where the model's preamp ran on its defaults of 80 dB and 3.5 MHz, seven of the 20 seeds (4, 6, 11, 13, 14, 17 and 20) ended with one cell one trim step away. At seed 14 cell 3 ended at -0.25 LSB in place of -0.5 LSB, and its INL rose from 0.2577 to 0.3969 LSB and its SFDR fell from 74.80 to 69.91 dBc. With 46 dB the preamp's output no longer saturates on the large trial steps, so the decisions that follow them settle differently, and the model is closer to the transistors there.
+
+In the same run model_agreement was 0.0104 to 0.0299 LSB at zero trim and 0.0033 to 0.0204 LSB in the trimmed state over the four corners and two samples, so the trim legs' weights agree with the transistors as well as the cell weights do.
