@@ -7,15 +7,20 @@ namespace eval xline {
     variable parsed [dict create]
 }
 
-# LOGICAL LINES
-# Each line of a file with its + continuations joined, comments and control
-# blocks dropped, as {number text} pairs.
-proc xline::lines {path} {
+proc xline::read_text {path} {
     if {[catch {open $path r} channel]} {
         error "xline: cannot read $path"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# LOGICAL LINES
+# Each line of a file with its + continuations joined, comments and control
+# blocks dropped, as {number text} pairs.
+proc xline::lines {path} {
+    set text [xline::read_text $path]
 
     set result {}
     set number 0
@@ -125,11 +130,7 @@ proc xline::files {path root} {
 # CORNER PARAMETERS
 # vdd and the keys of params in each [[corner]] of a limits file
 proc xline::corner_params {path} {
-    if {[catch {open $path r} channel]} {
-        error "xline: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [xline::read_text $path]
 
     set names {}
     foreach block [lrange [regsplit {\n\[\[corner\]\]} $text] 1 end] {
