@@ -68,8 +68,9 @@ xbias vdd vss ib_amp ib_buf ib_pre pd pdb bias
 
 * OUTPUT AMPLIFIER
 * Rf and the inverting input both tap the centre of the SUM bus. Both
-* inverting inputs are ports of their own, which the level above joins to SUM
-* and DUM, so that a loop bench can open each loop with a probe.
+* inverting inputs are ports of their own, which dac_core also brings out and
+* the level above dac_core joins to SUM and DUM, so that a loop bench can open
+* each loop with a probe.
 xamp vcm inn_amp vout ib_amp vdd vss pdb opamp
 * Rf is the MSB main leg over 17 units where the ideal is 17.05 (1023/60), so
 * the gain is 0.29% high by design.

@@ -59,7 +59,7 @@ The hand-deck figures below (noise, swing, VCM step, bias sinks) were taken on t
 
 ## Loops on the whole core
 
-The loop and buffer benches first loaded the amplifiers with res_high_po strips standing in for the array, a strip and a 10 pF MIM for the sampler, and an estimated SUM capacitance. They now instantiate dac_core, with the drivers, both arrays, the sampler, the preamp and the parked latch, so the amplifiers see the array that is simulated everywhere else and the preamp's input capacitance on VOUT. dac_path brings the inverting inputs of both amplifiers out as ports of their own (inn_amp and inn_buf), which dac_core joins to SUM and DUM, and the benches put the Middlebrook probe between them. The amplifier's own supply current is no longer printed by the loop bench, since the core shares one supply. The power bench counts it.
+The loop and buffer benches first loaded the amplifiers with res_high_po strips standing in for the array, a strip and a 10 pF MIM for the sampler, and an estimated SUM capacitance. They now instantiate dac_core, with the drivers, both arrays, the sampler, the preamp and the parked latch, so the amplifiers see the array that is simulated everywhere else and the preamp's input capacitance on VOUT. dac_path and dac_core bring the inverting inputs of the two amplifiers out as ports of their own (inn_amp and inn_buf), beside sum and dum. The level above dac_core joins them, sum to inn_amp and dum to inn_buf, and the loop benches put the Middlebrook probe between them. The amplifier's own supply current is no longer printed by the loop bench, since the core shares one supply. The power bench counts it.
 
 On the op-amp before the corner work, the phase margin at code 0 fell from 74.1 to 68.0 degrees at tt when the whole core replaced the stand-in loads (`signoff sim signoff/dacsteercal.toml loop --corner tt`, schematic array). We did not separate the shares of the preamp, the drivers and the array.
 
